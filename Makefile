@@ -1,0 +1,43 @@
+# =============================================================================
+# Makefile : builds the test cells and runs the tests and signoff
+# =============================================================================
+
+PDK_ROOT     ?= $(error PDK_ROOT is not set)
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON       ?= python3
+export PDK_ROOT KLAYOUT_PATH
+
+CELLS   := pair_n_abba pair_n_cross pair_p_abba
+LIBRARY := $(wildcard gmcells/*.py)
+
+# -----------------------------------------------------------------------------
+# Layouts and views
+# -----------------------------------------------------------------------------
+
+all: cells
+
+cells: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: cells/%.py $(LIBRARY)
+	KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz -rd out=build -r $<
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+
+verify: cells
+	for cell in $(CELLS); do \
+	  $(PYTHON) -m gmcells.verify centroid build/gds/$$cell.gds build/json/$$cell.json || exit 1; \
+	done
+
+test: cells
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/gmcells.toml
+	signoff run signoff/gmr_amp.toml
+
+clean:
+	rm -rf build
+
+.PHONY: all cells verify test signoff clean

@@ -1,0 +1,277 @@
+# =============================================================================
+# diffpair.py : common-centroid differential pair with end dummies
+# =============================================================================
+
+from gmcells import devices, kit, route
+from gmcells.netlist import Device
+
+PITCH = 0.6             # track pitch, um
+TRACK_GAP = 0.6         # device edge or gate bar to the first track, um
+UNIT_GAP = 0.42         # Activ space between units, um
+TAP_GAP = 0.6           # Activ space from the end dummy to the tap, um
+BAR_NEAR = 0.20         # gate bar edges below the Activ, um
+BAR_FAR = 0.46
+WELL_MARGIN = 0.62      # NWell beyond the p+ Activ and the well tap, um
+IMPLANT_MARGIN = 0.3    # pSD beyond the pmos row ends, um
+IMPLANT_COVER = 0.6     # pSD beyond the pmos Activ over the gate contacts, um
+
+
+SUBSTRATE = {"ptap1": "sub!", "ntap1": "well!"}
+
+
+class DiffPair:
+    """Two matched devices A and B in a 1-D row or a 2-D cross of units.
+
+    rows holds the pattern top row first, such as ["ABBA"] or ["ABBA", "BAAB"].
+    Each letter is one unit of `fingers` gates (even, so that the drain lies
+    inside and the unit is symmetric about its own centre). nets maps A and B
+    to their drain, gate and source nets.
+    """
+
+    def __init__(self, name, kind, w, l, rows, nets, bulk, fingers=2):
+        if kind not in devices.MOS_MODELS:
+            raise devices.ParameterError("kind %r is not nmos or pmos" % (kind,))
+        if fingers < 2 or fingers % 2:
+            raise devices.ParameterError("fingers=%r must be even" % (fingers,))
+        if not rows or len(rows) > 2 or len({len(row) for row in rows}) != 1:
+            raise devices.ParameterError("rows must be one or two rows of equal length")
+        for row in rows:
+            if set(row) - {"A", "B"} or not row:
+                raise devices.ParameterError("row %r holds letters other than A and B" % row)
+        for letter in "AB":
+            if set(nets.get(letter, {})) != {"d", "g", "s"}:
+                raise devices.ParameterError("nets[%s] must name d, g and s" % letter)
+        self.name = name
+        self.kind = kind
+        self.w = w
+        self.l = l
+        self.rows = list(rows)
+        self.nets = nets
+        self.bulk = bulk
+        self.fingers = fingers
+        self.devices = []
+        self.groups = []
+        self.ports = []
+
+    # -------------------------------------------------------------------------
+    # Unit geometry
+    # -------------------------------------------------------------------------
+
+    def _unit(self, layout):
+        params = {"w": devices.length(self.w * self.fingers), "l": devices.length(self.l),
+                  "ng": str(self.fingers)}
+        cell = devices.pcell(layout, self.kind, params)
+        active = devices.shapes(layout, cell, "Activ.drawing").bbox()
+        strips = sorted((shape.bbox().center().x / 1000 for shape in
+                         devices.shapes(layout, cell, "Metal1.drawing").each()))
+        gates = sorted((shape.bbox().center().x / 1000 for shape in
+                        devices.shapes(layout, cell, "GatPoly.drawing").each()))
+        if active.left != 0 or active.bottom != 0:
+            raise kit.KitError("%s PCell no longer has its Activ at the origin" % self.kind)
+        if len(strips) != self.fingers + 1 or len(gates) != self.fingers:
+            raise kit.KitError("%s PCell drew %d strips and %d gates for ng=%d"
+                               % (self.kind, len(strips), len(gates), self.fingers))
+        self.unit_width = active.width() / 1000
+        self.strips = strips
+        self.gates = gates
+        self.params = params
+        return cell
+
+    def _tap(self, layout, height):
+        kind = "ptap1" if self.kind == "nmos" else "ntap1"
+        width = kit.rule("ptap1_defW") if kind == "ptap1" else "%gu" % kit.rule("NBL_a")
+        params = {"w": width, "l": devices.length(height)}
+        self.tap_width = devices.microns(width)
+        return kind, params, devices.pcell(layout, kind, params)
+
+    # -------------------------------------------------------------------------
+    # Drawing
+    # -------------------------------------------------------------------------
+
+    def draw(self, layout, cell):
+        import klayout.db as db
+
+        top = route.Drawer(layout, cell)
+        self.body = SUBSTRATE["ptap1" if self.kind == "nmos" else "ntap1"]
+        unit = self._unit(layout)
+        finger = self.w
+        slots = len(self.rows[0]) + 2
+        step = self.unit_width + UNIT_GAP
+        xs = [index * step for index in range(slots)]
+        first, last = xs[1], xs[-2] + self.unit_width
+        two_rows = len(self.rows) == 2
+        nets = self.nets
+        bulk = self.bulk
+
+        # vertical plan: the top row points its drains up, the bottom row down
+        # gate tracks sit between bulk shields so that both see the same neighbours
+        if two_rows:
+            bottom_anchor = 0.0
+            middle = [bottom_anchor + BAR_FAR + TRACK_GAP + index * PITCH for index in range(4)]
+            top_row = middle[-1] + TRACK_GAP + BAR_FAR
+            gate_tracks = {nets["B"]["g"]: middle[1], nets["A"]["g"]: middle[2]}
+            shields = [middle[0], middle[3]]
+        else:
+            top_row = 0.0
+            below = [top_row - BAR_FAR - TRACK_GAP - index * PITCH for index in range(3)]
+            gate_tracks = {nets["A"]["g"]: below[1], nets["B"]["g"]: below[2]}
+            shields = [below[0]]
+        drain_stack = [nets["A"]["s"], nets["A"]["d"], nets["B"]["d"], nets["B"]["s"]]
+        rows = [(self.rows[0], "up", top_row, drain_stack)]
+        if two_rows:
+            swapped = [nets["B"]["s"], nets["B"]["d"], nets["A"]["d"], nets["A"]["s"]]
+            rows.append((self.rows[1], "down", bottom_anchor, swapped))
+
+        self.devices = []
+        tracks = []
+        count = 0
+        for pattern, direction, anchor, stack in rows:
+            sign = 1 if direction == "up" else -1
+            row = top.moved(db.Trans(db.Trans.R0 if sign > 0 else db.Trans.M0,
+                                     0, route.dbu(anchor)))
+            drain_y = [finger + TRACK_GAP + index * PITCH for index in range(len(stack))]
+            for index, net in enumerate(stack):
+                tracks.append((net, anchor + sign * drain_y[index]))
+            strip_top = drain_y[-1] + route.PAD / 2
+
+            for slot, letter in enumerate("D" + pattern + "D"):
+                x = xs[slot]
+                row.place(unit, x, 0)
+                if letter == "D":
+                    self._dummy(row, x, slot == 0, finger)
+                    terminals = [bulk] * 3 + [self.body]
+                else:
+                    device = nets[letter]
+                    terminals = [device["d"], device["g"], device["s"], self.body]
+                    self._wire_unit(row, x, finger, strip_top, device, stack, drain_y,
+                                    sign, gate_tracks, anchor, two_rows)
+                count += 1
+                self.devices.append(Device("%d" % count, devices.MOS_MODELS[self.kind],
+                                           terminals, dict(self.params, m="1")))
+
+        for net, y in gate_tracks.items():
+            tracks.append((net, y))
+        for y in shields:
+            tracks.append((bulk, y))
+
+        # taps at both row ends, tied by a bulk track at the top and bottom
+        levels = [y for _, y in tracks]
+        low, high = min(levels) - PITCH, max(levels) + PITCH
+        kind, tap_params, tap = self._tap(layout, high - low + route.PAD + 0.4)
+        left_tap = xs[0] - TAP_GAP - self.tap_width
+        right_tap = xs[-1] + self.unit_width + TAP_GAP
+        tap_bottom = low - route.PAD / 2 - 0.2
+        for index, x in enumerate((left_tap, right_tap)):
+            top.place(tap, x, tap_bottom)
+            self.devices.append(Device("T%d" % (index + 1), devices.TAP_MODELS[kind],
+                                       [bulk, SUBSTRATE[kind]], tap_params, kind="tap"))
+        for y in (low, high):
+            tracks.append((bulk, y))
+        for _, direction, anchor, _ in rows:
+            sign = 1 if direction == "up" else -1
+            y1, y2 = anchor - sign * BAR_FAR, anchor + sign * (finger + BAR_FAR)
+            top.box("Metal1.drawing", left_tap + self.tap_width / 2, y1, xs[0] + self.strips[0], y2)
+            top.box("Metal1.drawing", xs[-1] + self.strips[-1], y1,
+                    right_tap + self.tap_width / 2, y2)
+
+        # implants and well
+        if self.kind == "pmos":
+            for _, direction, anchor, _ in rows:
+                y1 = anchor if direction == "up" else anchor - finger
+                top.box("pSD.drawing", xs[0] - IMPLANT_MARGIN, y1 - IMPLANT_COVER,
+                        xs[-1] + self.unit_width + IMPLANT_MARGIN, y1 + finger + IMPLANT_COVER)
+            tap_top = tap_bottom + devices.microns(tap_params["l"])
+            top.box("NWell.drawing", left_tap - WELL_MARGIN, tap_bottom - WELL_MARGIN,
+                    right_tap + self.tap_width + WELL_MARGIN, tap_top + WELL_MARGIN)
+
+        # tracks, side buses and labels
+        self._tracks(top, tracks, first, last, left_tap, right_tap, two_rows)
+        self.ports = []
+        for letter in "AB":
+            for key in "dgs":
+                if nets[letter][key] not in self.ports:
+                    self.ports.append(nets[letter][key])
+        self.ports.append(bulk)
+        self.groups = [{"name": "%s.%s" % (self.name, letter), "type": self.kind,
+                        "terminals": {"G": nets[letter]["g"], "D": nets[letter]["d"],
+                                      "S": nets[letter]["s"]}} for letter in "AB"]
+        self.matched = [["%s.A" % self.name, "%s.B" % self.name]]
+        return self
+
+    def _wire_unit(self, row, x, finger, strip_top, device, stack, drain_y, sign,
+                   gate_tracks, anchor, two_rows):
+        # drain and source strips run to the outer track, so every strip has one length
+        for index, strip in enumerate(self.strips):
+            net = device["d"] if index % 2 else device["s"]
+            row.box("Metal1.drawing", x + strip - 0.08, finger, x + strip + 0.08, strip_top)
+            for track, track_net in enumerate(stack):
+                if track_net == net:
+                    row.via1(x + strip, drain_y[track])
+
+        # gate stubs likewise run to the far gate track; in a cross the two rows
+        # take opposite end gates, so that their stubs never meet
+        self._gate_bar(row, x)
+        if two_rows:
+            stub_x = x + (self.gates[0] if sign > 0 else self.gates[-1])
+        else:
+            stub_x = x + (self.gates[0] + self.gates[-1]) / 2
+        local = {net: (y - anchor) * sign for net, y in gate_tracks.items()}
+        far = min(local.values())
+        row.box("Metal1.drawing", stub_x - route.PAD / 2, -BAR_NEAR,
+                stub_x + route.PAD / 2, far - route.PAD / 2)
+        row.via1(stub_x, local[device["g"]])
+
+    def _gate_bar(self, row, x):
+        middle = -(BAR_NEAR + BAR_FAR) / 2
+        for gate in self.gates:
+            row.box("GatPoly.drawing", x + gate - self.l / 2, -0.18,
+                    x + gate + self.l / 2, middle)
+            row.poly_contact(x + gate, middle, self.l)
+        row.box("Metal1.drawing", x + self.gates[0] - 0.13, -BAR_FAR,
+                x + self.gates[-1] + 0.13, -BAR_NEAR)
+
+    def _dummy(self, row, x, left, finger):
+        # gate, drain and source of an end dummy all go to the tap
+        self._gate_bar(row, x)
+        row.box("Metal1.drawing", x + self.strips[0] - 0.08, -BAR_FAR,
+                x + self.strips[-1] + 0.08, -BAR_NEAR)
+        for strip in self.strips:
+            row.box("Metal1.drawing", x + strip - 0.08, finger, x + strip + 0.08,
+                    finger + BAR_FAR)
+        row.box("Metal1.drawing", x + self.strips[0] - 0.08, finger + BAR_NEAR,
+                x + self.strips[-1] + 0.08, finger + BAR_FAR)
+        edge = self.strips[0] if left else self.strips[-1]
+        row.box("Metal1.drawing", x + edge - 0.08, -BAR_FAR, x + edge + 0.08,
+                finger + BAR_FAR)
+
+    def _tracks(self, top, tracks, first, last, left_tap, right_tap, two_rows):
+        nets = self.nets
+        buses = {}
+        if two_rows:
+            # nets with tracks above and below the array meet on Metal3 at the sides
+            left = [nets["A"]["d"], nets["A"]["s"]]
+            right = [nets["B"]["d"], nets["B"]["s"]]
+            for index, net in enumerate(left):
+                buses.setdefault(net, []).append(left_tap - TAP_GAP - index * PITCH)
+            for index, net in enumerate(right):
+                buses.setdefault(net, []).append(right_tap + self.tap_width + TAP_GAP
+                                                 + index * PITCH)
+        labelled = set()
+        for net, y in tracks:
+            xs = [first, last] + buses.get(net, [])
+            if net == self.bulk:
+                xs = [left_tap + self.tap_width / 2, right_tap + self.tap_width / 2]
+                for x in xs:
+                    top.via1(x, y)
+            top.box("Metal2.drawing", min(xs) - route.PAD / 2, y - route.TRACK / 2,
+                    max(xs) + route.PAD / 2, y + route.TRACK / 2)
+            for bus in buses.get(net, []):
+                top.via2(bus, y)
+            if net not in labelled:
+                labelled.add(net)
+                top.label("Metal2", net, (first + last) / 2, y)
+        for net, positions in buses.items():
+            ys = [y for track_net, y in tracks if track_net == net]
+            for bus in positions:
+                top.box("Metal3.drawing", bus - route.PAD / 2, min(ys) - route.PAD / 2,
+                        bus + route.PAD / 2, max(ys) + route.PAD / 2)

@@ -1,0 +1,57 @@
+# =============================================================================
+# netlist.py : SPICE and CDL views from one device list
+# =============================================================================
+
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    pins: list
+    params: dict = field(default_factory=dict)
+    kind: str = "mos"
+
+
+def _params(params, keys):
+    return " ".join("%s=%s" % (key, params[key]) for key in keys if key in params)
+
+
+def spice_line(device):
+    if device.kind == "mos":
+        return "X%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
+                                 _params(device.params, ("w", "l", "ng", "m")))
+    if device.kind == "tap":
+        return "X%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
+                                 _params(device.params, ("w", "l")))
+    raise ValueError("unknown device kind %r" % device.kind)
+
+
+def cdl_line(device):
+    # the kit's LVS reader takes MOS as M cards and taps as R cards with A and P
+    if device.kind == "mos":
+        return "M%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
+                                 _params(device.params, ("w", "l", "ng", "m")))
+    if device.kind == "tap":
+        width = float(device.params["w"].rstrip("u"))
+        height = float(device.params["l"].rstrip("u"))
+        return "R%s %s %s A=%.6gp P=%.6gu" % (device.name, " ".join(device.pins),
+                                              device.model, width * height,
+                                              2 * (width + height))
+    raise ValueError("unknown device kind %r" % device.kind)
+
+
+def subckt(name, ports, devices, line):
+    text = [".subckt %s %s" % (name, " ".join(ports))]
+    text += [line(device) for device in devices]
+    text.append(".ends %s" % name)
+    return "\n".join(text) + "\n"
+
+
+def write_views(name, ports, devices, spice_path, cdl_path, note=""):
+    header = "* %s%s\n" % (name, (" : " + note) if note else "")
+    with open(spice_path, "w") as handle:
+        handle.write(header + subckt(name, ports, devices, spice_line))
+    with open(cdl_path, "w") as handle:
+        handle.write(header + subckt(name, ports, devices, cdl_line))

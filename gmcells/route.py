@@ -1,0 +1,91 @@
+# =============================================================================
+# route.py : shapes, vias and labels on the kit's layers
+# =============================================================================
+
+from gmcells import kit
+
+# wiring sizes in um, from the kit's rules
+CONT = kit.rule("Cnt_a")
+CONT_POLY_ENCLOSURE = kit.rule("Cnt_d")
+VIA = kit.rule("V1_a")
+VIA2 = kit.rule("Vn_a")
+VIA_ENCLOSURE = kit.rule("V1_c1")
+M1_SPACE = kit.rule("M1_b")
+MN_SPACE = kit.rule("Mn_b")
+PAD = round(VIA + 2 * VIA_ENCLOSURE, 3)
+TRACK = round(PAD + 0.01, 3)
+
+
+def dbu(value_um):
+    return int(round(value_um * 1000))
+
+
+class Drawer:
+    """Draws into one cell in um, through an optional transformation."""
+
+    def __init__(self, layout, cell, trans=None):
+        import klayout.db as db
+
+        self.db = db
+        self.layout = layout
+        self.cell = cell
+        self.trans = trans or db.Trans()
+        self._index = {}
+
+    def index(self, name):
+        if name not in self._index:
+            layer, datatype = kit.layer(name)
+            self._index[name] = self.layout.layer(layer, datatype)
+        return self._index[name]
+
+    def moved(self, trans):
+        other = Drawer(self.layout, self.cell, self.trans * trans)
+        other._index = self._index
+        return other
+
+    def box(self, name, x1, y1, x2, y2):
+        db = self.db
+        shape = db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)),
+                       dbu(max(x1, x2)), dbu(max(y1, y2)))
+        self.cell.shapes(self.index(name)).insert(shape.transformed(self.trans))
+
+    def square(self, name, x, y, size):
+        half = size / 2
+        self.box(name, x - half, y - half, x + half, y + half)
+
+    def place(self, child, x, y, mirror=False):
+        db = self.db
+        local = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, dbu(x), dbu(y))
+        self.cell.insert(db.CellInstArray(child.cell_index(), self.trans * local))
+
+    # -------------------------------------------------------------------------
+    # Vias
+    # -------------------------------------------------------------------------
+
+    def via1(self, x, y):
+        self.square("Via1.drawing", x, y, VIA)
+        self.square("Metal1.drawing", x, y, PAD)
+        self.square("Metal2.drawing", x, y, PAD)
+
+    def via2(self, x, y):
+        self.square("Via2.drawing", x, y, VIA2)
+        self.square("Metal2.drawing", x, y, PAD)
+        self.square("Metal3.drawing", x, y, PAD)
+
+    def poly_contact(self, x, y, poly_width):
+        pad = CONT + 2 * CONT_POLY_ENCLOSURE
+        half = max(pad, poly_width) / 2
+        self.box("GatPoly.drawing", x - half, y - pad / 2, x + half, y + pad / 2)
+        self.square("Cont.drawing", x, y, CONT)
+        self.square("Metal1.drawing", x, y, CONT + 2 * VIA_ENCLOSURE)
+
+    # -------------------------------------------------------------------------
+    # Ports
+    # -------------------------------------------------------------------------
+
+    def label(self, metal, text, x, y, size=None):
+        db = self.db
+        size = size or PAD
+        self.square(metal + ".pin", x, y, size)
+        where = self.trans * db.Trans(dbu(x), dbu(y))
+        self.cell.shapes(self.index(metal + ".text")).insert(db.Text(text, where))

@@ -1,0 +1,33 @@
+# =============================================================================
+# __main__.py : command line of the layout checks
+# =============================================================================
+
+import argparse
+import sys
+
+from .centroid import check_centroids
+
+
+def centroid(args):
+    return check_centroids(args.gds, args.groups, args.cell)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gmcells.verify")
+    checks = parser.add_subparsers(dest="check", required=True)
+
+    command = checks.add_parser("centroid", help="gate centroids of matched groups")
+    command.add_argument("gds")
+    command.add_argument("groups")
+    command.add_argument("--cell")
+    command.set_defaults(run=centroid)
+
+    args = parser.parse_args(argv)
+    result = args.run(args)
+    for line in result.lines:
+        print(line)
+    return result.code
+
+
+if __name__ == "__main__":
+    sys.exit(main())
