@@ -21,6 +21,9 @@ cells: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: cells/%.py $(LIBRARY)
 	KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz -rd out=build -r $<
 
+print-cells:
+	@echo $(CELLS)
+
 # -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
@@ -40,4 +43,4 @@ signoff: cells
 clean:
 	rm -rf build
 
-.PHONY: all cells verify test signoff clean
+.PHONY: all cells print-cells verify test signoff clean
