@@ -1,0 +1,120 @@
+# =============================================================================
+# test_devices.py : PCell parameter checks, kit files and netlist views
+# =============================================================================
+
+import pytest
+
+from gmcells import devices, kit, netlist
+from gmcells.netlist import Device
+
+
+# -----------------------------------------------------------------------------
+# MOS parameters
+# -----------------------------------------------------------------------------
+
+def test_narrow_finger_must_sit_on_10_nm():
+    devices.check("nmos", {"w": "0.26u", "l": "0.13u", "ng": "1"})
+    with pytest.raises(devices.ParameterError, match="multiple of 10 nm"):
+        devices.check("nmos", {"w": "0.255u", "l": "0.13u", "ng": "1"})
+
+
+def test_finger_width_is_total_over_gates():
+    devices.check("pmos", {"w": "0.5u", "l": "0.13u", "ng": "2"})
+    with pytest.raises(devices.ParameterError, match="w/ng"):
+        devices.check("pmos", {"w": "0.51u", "l": "0.13u", "ng": "2"})
+
+
+def test_wide_finger_needs_only_the_grid():
+    devices.check("nmos", {"w": "0.305u", "l": "0.13u", "ng": "1"})
+
+
+def test_length_and_width_limits():
+    with pytest.raises(devices.ParameterError, match="l=0.125u"):
+        devices.check("nmos", {"w": "1u", "l": "0.125u", "ng": "1"})
+    with pytest.raises(devices.ParameterError, match="below"):
+        devices.check("nmos", {"w": "0.14u", "l": "0.13u", "ng": "1"})
+    with pytest.raises(devices.ParameterError, match="above"):
+        devices.check("nmos", {"w": "10.01u", "l": "0.13u", "ng": "1"})
+
+
+def test_garbled_or_missing_parameters_fail():
+    with pytest.raises(devices.ParameterError, match="cannot read"):
+        devices.check("nmos", {"w": "2 um", "l": "0.13u", "ng": "1"})
+    with pytest.raises(devices.ParameterError, match="ng"):
+        devices.check("nmos", {"w": "2u", "l": "0.13u", "ng": "two"})
+    with pytest.raises(devices.ParameterError, match="parameter l missing"):
+        devices.check("nmos", {"w": "2u", "ng": "1"})
+    with pytest.raises(devices.ParameterError, match="no checks"):
+        devices.check("rfnmos", {"w": "2u"})
+
+
+# -----------------------------------------------------------------------------
+# Taps
+# -----------------------------------------------------------------------------
+
+def test_well_tap_must_be_1_um_wide():
+    devices.check("ntap1", {"w": "1u", "l": "3u"})
+    with pytest.raises(devices.ParameterError, match="ntap1: w=0.99u"):
+        devices.check("ntap1", {"w": "0.99u", "l": "3u"})
+
+
+def test_substrate_tap_minimum():
+    devices.check("ptap1", {"w": "0.78u", "l": "3u"})
+    with pytest.raises(devices.ParameterError, match="at least"):
+        devices.check("ptap1", {"w": "0.775u", "l": "3u"})
+
+
+# -----------------------------------------------------------------------------
+# Kit files
+# -----------------------------------------------------------------------------
+
+def test_unknown_kit_fails():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.kit_path("libs.tech", kit="nokit")
+
+
+def test_missing_kit_files_fail(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(kit, "_cache", {})
+    with pytest.raises(kit.KitError, match="kit file missing"):
+        kit.rules()
+    with pytest.raises(kit.KitError, match="kit file missing"):
+        kit.layers()
+
+
+def test_unknown_rule_and_layer_fail():
+    with pytest.raises(kit.KitError, match="rule"):
+        kit.rule("M1_zz")
+    with pytest.raises(kit.KitError, match="layer"):
+        kit.layer("Metal9.drawing")
+
+
+def test_layers_come_from_the_kit():
+    assert kit.layer("Metal2.text") == (10, 25)
+    assert kit.layer("GatPoly.drawing") == (5, 0)
+    assert kit.rule("M1_b") == pytest.approx(0.18)
+
+
+# -----------------------------------------------------------------------------
+# Views
+# -----------------------------------------------------------------------------
+
+def test_mos_lines():
+    device = Device("2", "sg13_lv_nmos", ["D", "G", "S", "sub!"],
+                    {"w": "2u", "l": "0.5u", "ng": "2", "m": "1"})
+    assert netlist.spice_line(device) == "X2 D G S sub! sg13_lv_nmos w=2u l=0.5u ng=2 m=1"
+    assert netlist.cdl_line(device) == "M2 D G S sub! sg13_lv_nmos w=2u l=0.5u ng=2 m=1"
+
+
+def test_tap_lines_against_hand_values():
+    device = Device("T1", "ptap1", ["VSS", "sub!"], {"w": "0.78u", "l": "3u"}, kind="tap")
+    # 0.78 um x 3 um: A = 2.34 um2, P = 7.56 um
+    assert netlist.cdl_line(device) == "RT1 VSS sub! ptap1 A=2.34p P=7.56u"
+    # 0.98e-9 / 2.34e-12 = 418.8 ohm in parallel with 0.98e-3 / 7.56e-6 = 129.6 ohm
+    resistance = float(netlist.spice_line(device).split()[4].split("=")[1])
+    assert resistance == pytest.approx(98.98, rel=1e-3)
+
+
+def test_unknown_device_kind_fails():
+    with pytest.raises(ValueError):
+        netlist.cdl_line(Device("1", "cap_cmim", ["A", "B"], {}, kind="cap"))
