@@ -47,10 +47,8 @@ _cache = {}
 def rules(kit=KIT):
     key = ("rules", kit)
     if key not in _cache:
-        path = os.path.join(klayout_dir(kit), "python", "sg13g2_pycell_lib",
-                            "sg13g2_tech.json")
-        if not os.path.exists(path):
-            raise KitError("kit file missing: %s" % path)
+        path = kit_path("libs.tech", "klayout", "python", "sg13g2_pycell_lib",
+                        "sg13g2_tech.json", kit=kit)
         with open(path) as handle:
             _cache[key] = json.load(handle)["techParams"]
     return _cache[key]
@@ -74,9 +72,7 @@ def grid(kit=KIT):
 def layers(kit=KIT):
     key = ("layers", kit)
     if key not in _cache:
-        path = os.path.join(klayout_dir(kit), "tech", "sg13g2.lyp")
-        if not os.path.exists(path):
-            raise KitError("kit file missing: %s" % path)
+        path = kit_path("libs.tech", "klayout", "tech", "sg13g2.lyp", kit=kit)
         table = {}
         for entry in ElementTree.parse(path).getroot().iter("properties"):
             name = entry.findtext("name") or ""

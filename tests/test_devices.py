@@ -28,24 +28,18 @@ def test_wide_finger_needs_only_the_grid():
     devices.check("nmos", {"w": "0.305u", "l": "0.13u", "ng": "1"})
 
 
-def test_length_and_width_limits():
-    with pytest.raises(devices.ParameterError, match="l=0.125u"):
-        devices.check("nmos", {"w": "1u", "l": "0.125u", "ng": "1"})
-    with pytest.raises(devices.ParameterError, match="below"):
-        devices.check("nmos", {"w": "0.14u", "l": "0.13u", "ng": "1"})
-    with pytest.raises(devices.ParameterError, match="above"):
-        devices.check("nmos", {"w": "10.01u", "l": "0.13u", "ng": "1"})
-
-
-def test_garbled_or_missing_parameters_fail():
-    with pytest.raises(devices.ParameterError, match="cannot read"):
-        devices.check("nmos", {"w": "2 um", "l": "0.13u", "ng": "1"})
-    with pytest.raises(devices.ParameterError, match="ng"):
-        devices.check("nmos", {"w": "2u", "l": "0.13u", "ng": "two"})
-    with pytest.raises(devices.ParameterError, match="parameter l missing"):
-        devices.check("nmos", {"w": "2u", "ng": "1"})
-    with pytest.raises(devices.ParameterError, match="no checks"):
-        devices.check("rfnmos", {"w": "2u"})
+@pytest.mark.parametrize("kind, params, message", [
+    ("nmos", {"w": "1u", "l": "0.125u", "ng": "1"}, "l=0.125u"),
+    ("nmos", {"w": "0.14u", "l": "0.13u", "ng": "1"}, "below"),
+    ("nmos", {"w": "10.01u", "l": "0.13u", "ng": "1"}, "above"),
+    ("nmos", {"w": "2 um", "l": "0.13u", "ng": "1"}, "cannot read"),
+    ("nmos", {"w": "2u", "l": "0.13u", "ng": "two"}, "ng"),
+    ("nmos", {"w": "2u", "ng": "1"}, "parameter l missing"),
+    ("rfnmos", {"w": "2u"}, "no checks"),
+])
+def test_out_of_range_or_garbled_parameters_fail(kind, params, message):
+    with pytest.raises(devices.ParameterError, match=message):
+        devices.check(kind, params)
 
 
 # -----------------------------------------------------------------------------
