@@ -1,0 +1,129 @@
+# maystable-gmcells
+
+gmcells is a Python library of matched layout primitives for the IHP SG13G2 process, drawn with `klayout.db`. Each primitive is written as a GDS cell together with its SPICE and CDL netlists and a JSON file that names its matched device groups, so that the layout can be held to DRC, LVS, extraction and a centroid check. The first block built from the primitives is gmr_amp, a differential Gm-R amplifier with a gain of 4 V/V.
+
+## 1. Primitives
+
+The library is planned around five primitives, listed below. Only the differential pair is available in this release.
+
+| Primitive                                      | Class      | Status        |
+|------------------------------------------------|------------|---------------|
+| Common-centroid differential pair, end dummies | `DiffPair` | available     |
+| Ratioed current mirror                         |            | not available |
+| Interdigitated rppd unit-resistor array        |            | not available |
+| cap_cmim unit-capacitor array                  |            | not available |
+| Guard ring with substrate ties                 |            | not available |
+
+`DiffPair` places two devices (A and B) in one row, or in two rows as a cross, from a pattern such as `ABBA` or `ABBA` over `BAAB`. Each letter is one unit of two gates, and a dummy unit tied to the bulk is placed at each end of a row.
+
+## 2. Test cells
+
+Every primitive is drawn at several sizes as test cells of its own. The test cells of this release are given in the following table, with W per finger.
+
+| Cell           | Device       | Pattern        | W (um) | L (um) | Bulk |
+|----------------|--------------|----------------|--------|--------|------|
+| `pair_n_abba`  | sg13_lv_nmos | ABBA           | 1.0    | 0.5    | VSS  |
+| `pair_n_cross` | sg13_lv_nmos | ABBA over BAAB | 1.0    | 0.5    | VSS  |
+| `pair_p_abba`  | sg13_lv_pmos | ABBA           | 2.0    | 0.5    | VDD  |
+
+The three pair test cells share the ports below.
+
+| Port   | Connects                |
+|--------|-------------------------|
+| `INP`  | gate of A               |
+| `INN`  | gate of B               |
+| `OUTN` | drain of A              |
+| `OUTP` | drain of B              |
+| `TAIL` | sources of A and B      |
+| `VSS`  | bulk and dummies (NMOS) |
+| `VDD`  | bulk and dummies (PMOS) |
+
+Each cell script in `cells/` is run by `klayout -zz -r` and writes the files listed here, with `CELL` standing for the cell name.
+
+| File                     | Contents                              |
+|--------------------------|---------------------------------------|
+| `build/gds/CELL.gds`     | layout                                |
+| `build/spice/CELL.spice` | SPICE netlist                         |
+| `build/cdl/CELL.cdl`     | CDL netlist, the LVS schematic        |
+| `build/json/CELL.json`   | matched groups for the centroid check |
+
+## 3. Centroid check
+
+The centroid check compares the gate centroids of matched groups in a written GDS file. It is run as follows.
+
+```
+python3 -m gmcells.verify centroid build/gds/pair_n_abba.gds build/json/pair_n_abba.json
+```
+
+A matched set passes when the gate centroids of its groups agree within 5 nm in x and in y. The exit code carries the result, as the table shows.
+
+| Exit code | Output begins with   | Meaning                                             |
+|-----------|----------------------|-----------------------------------------------------|
+| 0         | `centroid pass`      | every matched set shares one centroid               |
+| 1         | `centroid mismatch`  | two groups differ by more than 5 nm in x or y       |
+| 2         | `centroid error`     | a file could not be read or the check could not run |
+
+## 4. Requirements
+
+The library and its flow need the tools below on PATH, except the PDK, which must be installed under `$PDK_ROOT`.
+
+| Tool       | Version | Used for                                         |
+|------------|---------|--------------------------------------------------|
+| KLayout    | 0.30    | drawing the test cells, DRC                      |
+| IHP SG13G2 |         | PDK in `$PDK_ROOT/ihp-sg13g2`                    |
+| Python     | 3.11    | the `gmcells` package, with the `klayout` module |
+| ngspice    | 45      | benches, with `PDK=ihp-sg13g2`                   |
+| Magic      | 8.3     | extraction                                       |
+| Netgen     | 1.5     | LVS                                              |
+| `signoff`  |         | judging DRC, LVS, extraction, benches and faults |
+
+Note that the machine's `PDK` variable can name another kit (sky130A), and the kit's `.spiceinit` finds its models through `$PDK_ROOT/$PDK`. `PDK` must therefore be set to `ihp-sg13g2` for every ngspice run.
+
+`signoff` judges what the project has built and builds nothing. Its last line is the verdict, read as follows.
+
+| Last line         | Exit code | Meaning                                         |
+|-------------------|-----------|-------------------------------------------------|
+| `SIGNOFF PASS`    | 0         | every check passed, and only this is signed off |
+| `SIGNOFF OPEN`    | 0         | all that fails is listed in `signoff/pending`   |
+| `SIGNOFF PARTIAL` | 0         | checks were left out by `--only` or `--early`   |
+| `SIGNOFF FAIL`    | 1         | a check failed that is not pending              |
+| `SIGNOFF ERROR`   | 2         | the configuration could not be read             |
+
+## 5. Operation
+
+Two commands cover the project on a fresh clone. Both must be run from the repository root with `PDK_ROOT` set.
+
+```
+make all signoff
+bash .ci/run
+```
+
+`make all signoff` is the main job. It builds every layout and netlist and then runs `signoff` on `signoff/gmcells.toml` and `signoff/gmr_amp.toml`. The build needs only KLayout and the PDK, so no Python environment has to be set up for it. The fault runs of `signoff` call `make verify`, which uses the machine's `python3` with its `klayout` module. Make stops after the first signoff run that exits non-zero.
+
+`bash .ci/run` is the test command, and CI runs it as it is. It installs any missing Debian package it uses (`make`, `coreutils`), and stops with a message when a tool that no registry provides is missing. It then creates `build/venv` from `$PYTHON_EXE` with the system site packages, so that the machine's `klayout` module is used, and installs the package with its `test` extra. The steps that follow are listed in the table.
+
+| Step    | Command                                    | Passes when                                   |
+|---------|--------------------------------------------|-----------------------------------------------|
+| Build   | `make all PYTHON=build/venv/bin/python`    | exit code 0                                   |
+| Tests   | `build/venv/bin/python -m pytest -q tests` | exit code 0 (no tests collected is a failure) |
+| Signoff | `signoff run signoff/gmcells.toml`         | exit code 0 and a last line of PASS or OPEN   |
+| Signoff | `signoff run signoff/gmr_amp.toml`         | exit code 0 and a last line of PASS or OPEN   |
+
+Each signoff run is limited to 45 minutes, and its output is kept in `build/ci/NAME.signoff.log`. The open items of `signoff/pending` are printed at the end. A run that times out, crashes or ends on any other line fails CI.
+
+## 6. Repository layout
+
+The repository is organised as follows. Everything under `build/` is generated.
+
+| Folder            | Contents                                                       |
+|-------------------|----------------------------------------------------------------|
+| `gmcells/`        | primitives, PDK access, routing and netlists                   |
+| `gmcells/verify/` | layout checks run on written GDS (`python3 -m gmcells.verify`) |
+| `cells/`          | test cell scripts, one per cell                                |
+| `cells/benches/`  | ngspice benches run by `signoff` on the extracted cells        |
+| `signoff/`        | `signoff` configurations, limits and the pending list          |
+| `tests/`          | pytest cases                                                   |
+| `tests/cases/`    | generators of small layouts for the tests                      |
+| `tests/fixtures/` | fixed input files of the tests                                 |
+| `tests/faults/`   | patches that plant a known fault for `signoff` to catch        |
+| `doc/`            | design documents                                               |
