@@ -7,7 +7,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON       ?= python3
 export PDK_ROOT KLAYOUT_PATH
 
-CELLS   := pair_n_abba pair_n_cross pair_p_abba
+CELLS   := pair_n_abba pair_n_cross pair_n_short pair_p_abba
 LIBRARY := $(wildcard gmcells/*.py)
 
 # -----------------------------------------------------------------------------

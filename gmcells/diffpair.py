@@ -9,6 +9,7 @@ PITCH = 0.6             # track pitch, um
 TRACK_GAP = 0.6         # device edge or gate bar to the first track, um
 UNIT_GAP = 0.42         # Activ space between units, um
 TAP_GAP = 0.6           # Activ space from the end dummy to the tap, um
+TAP_OVERHANG = 0.2      # tap beyond the pads of the outer bulk tracks, um
 BAR_NEAR = 0.20         # gate bar edges below the Activ, um
 BAR_FAR = 0.46
 WELL_MARGIN = 0.62      # NWell beyond the p+ Activ and the well tap, um
@@ -62,10 +63,12 @@ class DiffPair:
                   "ng": str(self.fingers)}
         cell = devices.pcell(layout, self.kind, params)
         active = devices.shapes(layout, cell, "Activ.drawing").bbox()
-        strips = sorted((shape.bbox().center().x / 1000 for shape in
-                         devices.shapes(layout, cell, "Metal1.drawing").each()))
-        gates = sorted((shape.bbox().center().x / 1000 for shape in
-                        devices.shapes(layout, cell, "GatPoly.drawing").each()))
+        strip_boxes = [shape.bbox() for shape in
+                       devices.shapes(layout, cell, "Metal1.drawing").each()]
+        gate_boxes = [shape.bbox() for shape in
+                      devices.shapes(layout, cell, "GatPoly.drawing").each()]
+        strips = sorted(box.center().x / 1000 for box in strip_boxes)
+        gates = sorted(box.center().x / 1000 for box in gate_boxes)
         if active.left != 0 or active.bottom != 0:
             raise kit.KitError("%s PCell no longer has its Activ at the origin" % self.kind)
         if len(strips) != self.fingers + 1 or len(gates) != self.fingers:
@@ -73,7 +76,9 @@ class DiffPair:
                                % (self.kind, len(strips), len(gates), self.fingers))
         self.unit_width = active.width() / 1000
         self.strips = strips
+        self.strip_half = min(box.width() for box in strip_boxes) / 2000
         self.gates = gates
+        self.gate_bottom = min(box.bottom for box in gate_boxes) / 1000
         self.params = params
         return cell
 
@@ -157,10 +162,10 @@ class DiffPair:
         # taps at both row ends, tied by a bulk track at the top and bottom
         levels = [y for _, y in tracks]
         low, high = min(levels) - PITCH, max(levels) + PITCH
-        kind, tap_params, tap = self._tap(layout, high - low + route.PAD + 0.4)
+        kind, tap_params, tap = self._tap(layout, high - low + route.PAD + 2 * TAP_OVERHANG)
         left_tap = xs[0] - TAP_GAP - self.tap_width
         right_tap = xs[-1] + self.unit_width + TAP_GAP
-        tap_bottom = low - route.PAD / 2 - 0.2
+        tap_bottom = low - route.PAD / 2 - TAP_OVERHANG
         for index, x in enumerate((left_tap, right_tap)):
             top.place(tap, x, tap_bottom)
             self.devices.append(Device("T%d" % (index + 1), devices.TAP_MODELS[kind],
@@ -203,7 +208,8 @@ class DiffPair:
         # drain and source strips run to the outer track, so every strip has one length
         for index, strip in enumerate(self.strips):
             net = device["d"] if index % 2 else device["s"]
-            row.box("Metal1.drawing", x + strip - 0.08, finger, x + strip + 0.08, strip_top)
+            row.box("Metal1.drawing", x + strip - self.strip_half, finger,
+                    x + strip + self.strip_half, strip_top)
             for track, track_net in enumerate(stack):
                 if track_net == net:
                     row.via1(x + strip, drain_y[track])
@@ -224,24 +230,25 @@ class DiffPair:
     def _gate_bar(self, row, x):
         middle = -(BAR_NEAR + BAR_FAR) / 2
         for gate in self.gates:
-            row.box("GatPoly.drawing", x + gate - self.l / 2, -0.18,
+            row.box("GatPoly.drawing", x + gate - self.l / 2, self.gate_bottom,
                     x + gate + self.l / 2, middle)
             row.poly_contact(x + gate, middle, self.l)
-        row.box("Metal1.drawing", x + self.gates[0] - 0.13, -BAR_FAR,
-                x + self.gates[-1] + 0.13, -BAR_NEAR)
+        row.box("Metal1.drawing", x + self.gates[0] - route.CONT_PAD / 2, -BAR_FAR,
+                x + self.gates[-1] + route.CONT_PAD / 2, -BAR_NEAR)
 
     def _dummy(self, row, x, left, finger):
         # gate, drain and source of an end dummy all go to the tap
+        half = self.strip_half
         self._gate_bar(row, x)
-        row.box("Metal1.drawing", x + self.strips[0] - 0.08, -BAR_FAR,
-                x + self.strips[-1] + 0.08, -BAR_NEAR)
+        row.box("Metal1.drawing", x + self.strips[0] - half, -BAR_FAR,
+                x + self.strips[-1] + half, -BAR_NEAR)
         for strip in self.strips:
-            row.box("Metal1.drawing", x + strip - 0.08, finger, x + strip + 0.08,
+            row.box("Metal1.drawing", x + strip - half, finger, x + strip + half,
                     finger + BAR_FAR)
-        row.box("Metal1.drawing", x + self.strips[0] - 0.08, finger + BAR_NEAR,
-                x + self.strips[-1] + 0.08, finger + BAR_FAR)
+        row.box("Metal1.drawing", x + self.strips[0] - half, finger + BAR_NEAR,
+                x + self.strips[-1] + half, finger + BAR_FAR)
         edge = self.strips[0] if left else self.strips[-1]
-        row.box("Metal1.drawing", x + edge - 0.08, -BAR_FAR, x + edge + 0.08,
+        row.box("Metal1.drawing", x + edge - half, -BAR_FAR, x + edge + half,
                 finger + BAR_FAR)
 
     def _tracks(self, top, tracks, first, last, left_tap, right_tap, two_rows):

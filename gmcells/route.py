@@ -13,6 +13,7 @@ VIA_ENCLOSURE = kit.rule("V1_c1")
 M1_SPACE = kit.rule("M1_b")
 MN_SPACE = kit.rule("Mn_b")
 PAD = round(VIA + 2 * VIA_ENCLOSURE, 3)
+CONT_PAD = round(CONT + 2 * VIA_ENCLOSURE, 3)
 TRACK = round(PAD + 0.01, 3)
 
 
@@ -77,7 +78,7 @@ class Drawer:
         half = max(pad, poly_width) / 2
         self.box("GatPoly.drawing", x - half, y - pad / 2, x + half, y + pad / 2)
         self.square("Cont.drawing", x, y, CONT)
-        self.square("Metal1.drawing", x, y, CONT + 2 * VIA_ENCLOSURE)
+        self.square("Metal1.drawing", x, y, CONT_PAD)
 
     # -------------------------------------------------------------------------
     # Ports

@@ -12,7 +12,7 @@ from gmcells.verify import check_centroids
 
 NETS = {"A": {"d": "OUTN", "g": "INP", "s": "TAIL"},
         "B": {"d": "OUTP", "g": "INN", "s": "TAIL"}}
-CELLS = ("pair_n_abba", "pair_n_cross", "pair_p_abba")
+CELLS = ("pair_n_abba", "pair_n_cross", "pair_n_short", "pair_p_abba")
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -50,6 +50,7 @@ def test_built_cell_passes_the_centroid_check(built, cell):
 
 @pytest.mark.parametrize("cell, dummies, units", [("pair_n_abba", 2, 4),
                                                   ("pair_n_cross", 4, 8),
+                                                  ("pair_n_short", 2, 8),
                                                   ("pair_p_abba", 2, 4)])
 def test_views_hold_every_unit_and_dummy(built, cell, dummies, units):
     for kind in ("cdl", "spice"):

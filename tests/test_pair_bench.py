@@ -10,7 +10,7 @@ from conftest import ROOT
 from gmcells import spice
 
 BENCH = ROOT / "cells" / "benches" / "pair.sp"
-CELLS = ("pair_n_abba", "pair_n_cross", "pair_p_abba")
+CELLS = ("pair_n_abba", "pair_n_cross", "pair_n_short", "pair_p_abba")
 RAMP = 1e10         # V/s, 10 mV in 1 ps
 
 
@@ -31,7 +31,7 @@ def run_bench(built, folder, plant=None):
     output = spice.run(deck, str(folder))
     caps = {}
     for line in output.splitlines():
-        match = re.match(r"^(na|nc|pa) INP INN OUTN OUTP fF (.*)$", line.strip())
+        match = re.match(r"^(na|nc|ns|pa) INP INN OUTN OUTP fF (.*)$", line.strip())
         if match:
             caps[match.group(1)] = [float(value) for value in match.group(2).split()]
     return spice.figures(output), caps
@@ -61,9 +61,9 @@ def ramp_capacitance(built, folder, node):
 def test_bench_prints_both_rows_for_every_cell(built, tmp_path):
     figures, caps = run_bench(built, tmp_path)
     names = [name for name, _ in figures]
-    assert names.count("gate_cap_imbalance_pct") == 3
-    assert names.count("drain_cap_imbalance_pct") == 3
-    assert sorted(caps) == ["na", "nc", "pa"]
+    assert names.count("gate_cap_imbalance_pct") == 4
+    assert names.count("drain_cap_imbalance_pct") == 4
+    assert sorted(caps) == ["na", "nc", "ns", "pa"]
     for value in caps["na"]:
         assert 1.0 < value < 100.0
 

@@ -34,6 +34,15 @@ xnc2 sup gbn 0 sup nc2 0 pair_n_cross
 xnc3 nc3 gbn 0 sup gbn 0 pair_n_cross
 xnc4 sup gbn 0 nc4 gbn 0 pair_n_cross
 
+vns1 ns1 gbn dc 0 ac 1
+vns2 ns2 gbn dc 0 ac 1
+vns3 ns3 sup dc 0 ac 1
+vns4 ns4 sup dc 0 ac 1
+xns1 sup ns1 0 sup gbn 0 pair_n_short
+xns2 sup gbn 0 sup ns2 0 pair_n_short
+xns3 ns3 gbn 0 sup gbn 0 pair_n_short
+xns4 sup gbn 0 ns4 gbn 0 pair_n_short
+
 * -----------------------------------------------------------------------------
 * PMOS pair: OUTN INP TAIL OUTP INN VDD
 * -----------------------------------------------------------------------------
@@ -80,6 +89,21 @@ let caps[3] = c4 * 1e15
 echo "gate_cap_imbalance_pct = $&gate"
 echo "drain_cap_imbalance_pct = $&drain"
 echo nc INP INN OUTN OUTP fF $&caps
+
+let c1 = abs(imag(i(vns1))) / omega
+let c2 = abs(imag(i(vns2))) / omega
+let c3 = abs(imag(i(vns3))) / omega
+let c4 = abs(imag(i(vns4))) / omega
+let gate = floor(2e6 * abs(c1 - c2) / (c1 + c2) + 0.5) / 1e4
+let drain = floor(2e6 * abs(c3 - c4) / (c3 + c4) + 0.5) / 1e4
+let caps = vector(4)
+let caps[0] = c1 * 1e15
+let caps[1] = c2 * 1e15
+let caps[2] = c3 * 1e15
+let caps[3] = c4 * 1e15
+echo "gate_cap_imbalance_pct = $&gate"
+echo "drain_cap_imbalance_pct = $&drain"
+echo ns INP INN OUTN OUTP fF $&caps
 
 let c1 = abs(imag(i(vpa1))) / omega
 let c2 = abs(imag(i(vpa2))) / omega

@@ -14,19 +14,20 @@ The library is planned around five primitives, listed below. Only the differenti
 | cap_cmim unit-capacitor array                  |            | not available |
 | Guard ring with substrate ties                 |            | not available |
 
-`DiffPair` places two devices (A and B) in one row, or in two rows as a cross, from a pattern such as `ABBA` or `ABBA` over `BAAB`. Each letter is one unit of two gates, and a dummy unit tied to the bulk is placed at each end of a row.
+`DiffPair` places two devices (A and B) in one row, or in two rows as a cross, from a pattern such as `ABBA` or `ABBA` over `BAAB`. Each letter is one unit of an even number of gates (two unless the cell says otherwise), so that its drain lies inside and the unit is symmetric. A dummy unit tied to the bulk is placed at each end of a row.
 
 ## 2. Test cells
 
-Every primitive is drawn at several sizes as test cells of its own. The test cells of this release are given in the following table, with W per finger.
+Every primitive is drawn at several sizes as test cells of its own. The test cells of this release are given in the following table, with W per gate finger. `pair_n_short` has units of four gates, the others units of two.
 
 | Cell           | Device       | Pattern        | W (um) | L (um) | Bulk |
 |----------------|--------------|----------------|--------|--------|------|
 | `pair_n_abba`  | sg13_lv_nmos | ABBA           | 1.0    | 0.5    | VSS  |
 | `pair_n_cross` | sg13_lv_nmos | ABBA over BAAB | 1.0    | 0.5    | VSS  |
+| `pair_n_short` | sg13_lv_nmos | ABBAABBA       | 0.5    | 0.13   | VSS  |
 | `pair_p_abba`  | sg13_lv_pmos | ABBA           | 2.0    | 0.5    | VDD  |
 
-The three pair test cells share the ports below.
+The pair test cells share the ports below.
 
 | Port   | Connects                |
 |--------|-------------------------|
