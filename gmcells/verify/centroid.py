@@ -12,21 +12,18 @@ import klayout.db as db
 # Layers and limits
 # -----------------------------------------------------------------------------
 
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-METAL1  = (8, 0)
-VIA1    = (19, 0)
-METAL2  = (10, 0)
-VIA2    = (29, 0)
-METAL3  = (30, 0)
-PSD     = (14, 0)
-
-LABELS = {
-    METAL1: [(8, 25), (8, 1)],
-    METAL2: [(10, 25), (10, 1)],
-    METAL3: [(30, 25), (30, 1)],
+LAYERS = {
+    "ACTIV":   "Activ.drawing",
+    "GATPOLY": "GatPoly.drawing",
+    "CONT":    "Cont.drawing",
+    "METAL1":  "Metal1.drawing",
+    "VIA1":    "Via1.drawing",
+    "METAL2":  "Metal2.drawing",
+    "VIA2":    "Via2.drawing",
+    "METAL3":  "Metal3.drawing",
+    "PSD":     "pSD.drawing",
 }
+LABEL_PURPOSES = ("text", "label")
 
 TOLERANCE_NM = 5.0
 TYPES        = ("nmos", "pmos")
@@ -165,9 +162,20 @@ def moments(polygon):
 # -----------------------------------------------------------------------------
 
 def extract_devices(layout, cell):
-    index = {spec: layout.layer(*spec) for spec in
+    from gmcells import kit
+
+    try:
+        spec = {key: kit.layer(name) for key, name in LAYERS.items()}
+        labels = {spec[metal]: [kit.layer("%s.%s" % (LAYERS[metal].split(".")[0], purpose))
+                                for purpose in LABEL_PURPOSES]
+                  for metal in ("METAL1", "METAL2", "METAL3")}
+    except kit.KitError as error:
+        raise CheckError(str(error))
+    ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, PSD = (
+        spec[key] for key in LAYERS)
+    index = {item: layout.layer(*item) for item in
              [ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, PSD]
-             + [text for texts in LABELS.values() for text in texts]}
+             + [text for texts in labels.values() for text in texts]}
 
     def flat(spec):
         return db.Region(db.RecursiveShapeIterator(layout, cell, index[spec]))
@@ -187,7 +195,7 @@ def extract_devices(layout, cell):
         l2n.connect(lower)
         l2n.connect(upper)
         l2n.connect(lower, upper)
-    for metal, texts in LABELS.items():
+    for metal, texts in labels.items():
         for text in texts:
             label = l2n.make_text_layer(index[text], f"{text[0]}/{text[1]}")
             l2n.connect(layer[metal], label)
