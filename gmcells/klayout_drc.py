@@ -15,9 +15,10 @@ def run(gds, run_dir, cell=None, parts=2):
     """Runs the kit's deck on one GDS; ok only on a report that holds no item."""
     if not os.path.isfile(gds) or os.path.getsize(gds) == 0:
         return False, "no GDS file %s" % gds
-    deck = os.path.join(kit.klayout_dir(), "tech", "drc", "run_drc.py")
-    if not os.path.isfile(deck):
-        return False, "kit file missing: %s" % deck
+    try:
+        deck = kit.kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    except kit.KitError as error:
+        return False, str(error)
     os.makedirs(run_dir, exist_ok=True)
     command = [sys.executable, deck, "--path=%s" % gds, "--run_dir=%s" % run_dir,
                "--mp=%d" % parts, "--no_density"]

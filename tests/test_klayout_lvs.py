@@ -3,16 +3,14 @@
 # =============================================================================
 
 import concurrent.futures
-import pathlib
 import subprocess
 import sys
 
 import pytest
 
 from cases import lvs_cases as cases
+from conftest import ROOT as REPO
 from gmcells import klayout_lvs
-
-REPO = pathlib.Path(__file__).resolve().parent.parent
 
 
 def listed_cells():

@@ -60,65 +60,22 @@ xpa4 0 gbp sup pa4 gbp sup pair_p_abba
 ac lin 1 10meg 10meg
 let omega = 2 * pi * 10e6
 
-let c1 = abs(imag(i(vna1))) / omega
-let c2 = abs(imag(i(vna2))) / omega
-let c3 = abs(imag(i(vna3))) / omega
-let c4 = abs(imag(i(vna4))) / omega
-let gate = floor(2e6 * abs(c1 - c2) / (c1 + c2) + 0.5) / 1e4
-let drain = floor(2e6 * abs(c3 - c4) / (c3 + c4) + 0.5) / 1e4
-let caps = vector(4)
-let caps[0] = c1 * 1e15
-let caps[1] = c2 * 1e15
-let caps[2] = c3 * 1e15
-let caps[3] = c4 * 1e15
-echo "gate_cap_imbalance_pct = $&gate"
-echo "drain_cap_imbalance_pct = $&drain"
-echo na INP INN OUTN OUTP fF $&caps
-
-let c1 = abs(imag(i(vnc1))) / omega
-let c2 = abs(imag(i(vnc2))) / omega
-let c3 = abs(imag(i(vnc3))) / omega
-let c4 = abs(imag(i(vnc4))) / omega
-let gate = floor(2e6 * abs(c1 - c2) / (c1 + c2) + 0.5) / 1e4
-let drain = floor(2e6 * abs(c3 - c4) / (c3 + c4) + 0.5) / 1e4
-let caps = vector(4)
-let caps[0] = c1 * 1e15
-let caps[1] = c2 * 1e15
-let caps[2] = c3 * 1e15
-let caps[3] = c4 * 1e15
-echo "gate_cap_imbalance_pct = $&gate"
-echo "drain_cap_imbalance_pct = $&drain"
-echo nc INP INN OUTN OUTP fF $&caps
-
-let c1 = abs(imag(i(vns1))) / omega
-let c2 = abs(imag(i(vns2))) / omega
-let c3 = abs(imag(i(vns3))) / omega
-let c4 = abs(imag(i(vns4))) / omega
-let gate = floor(2e6 * abs(c1 - c2) / (c1 + c2) + 0.5) / 1e4
-let drain = floor(2e6 * abs(c3 - c4) / (c3 + c4) + 0.5) / 1e4
-let caps = vector(4)
-let caps[0] = c1 * 1e15
-let caps[1] = c2 * 1e15
-let caps[2] = c3 * 1e15
-let caps[3] = c4 * 1e15
-echo "gate_cap_imbalance_pct = $&gate"
-echo "drain_cap_imbalance_pct = $&drain"
-echo ns INP INN OUTN OUTP fF $&caps
-
-let c1 = abs(imag(i(vpa1))) / omega
-let c2 = abs(imag(i(vpa2))) / omega
-let c3 = abs(imag(i(vpa3))) / omega
-let c4 = abs(imag(i(vpa4))) / omega
-let gate = floor(2e6 * abs(c1 - c2) / (c1 + c2) + 0.5) / 1e4
-let drain = floor(2e6 * abs(c3 - c4) / (c3 + c4) + 0.5) / 1e4
-let caps = vector(4)
-let caps[0] = c1 * 1e15
-let caps[1] = c2 * 1e15
-let caps[2] = c3 * 1e15
-let caps[3] = c4 * 1e15
-echo "gate_cap_imbalance_pct = $&gate"
-echo "drain_cap_imbalance_pct = $&drain"
-echo pa INP INN OUTN OUTP fF $&caps
+foreach cell na nc ns pa
+  let c1 = abs(imag(v{$cell}1#branch)) / omega
+  let c2 = abs(imag(v{$cell}2#branch)) / omega
+  let c3 = abs(imag(v{$cell}3#branch)) / omega
+  let c4 = abs(imag(v{$cell}4#branch)) / omega
+  let gate = floor(2e6 * abs(c1 - c2) / (c1 + c2) + 0.5) / 1e4
+  let drain = floor(2e6 * abs(c3 - c4) / (c3 + c4) + 0.5) / 1e4
+  let caps = vector(4)
+  let caps[0] = c1 * 1e15
+  let caps[1] = c2 * 1e15
+  let caps[2] = c3 * 1e15
+  let caps[3] = c4 * 1e15
+  echo "gate_cap_imbalance_pct = $&gate"
+  echo "drain_cap_imbalance_pct = $&drain"
+  echo $cell INP INN OUTN OUTP fF $&caps
+end
 .endc
 
 .end
