@@ -6,11 +6,11 @@ gmr_amp and gmcells: design review
 ===============================
 
 The plan of the Gm-R amplifier and its layout primitives was read against the
-specification by three reviewers, whose findings are listed in the plan's own
-review (design-review.md, sections R1 to R10). The table below restates each
-finding, the change it caused and the run or test that covers it. A row whose
-cover is marked "not built yet" names the step that will cover it, and the
-item stays on ``signoff/pending`` until then.
+specification by three reviewers, whose findings R1 to R10 are given in the
+plan's design review ("Design review of the first architecture plan"). The
+table below restates each finding, the change it caused and the run or test
+that covers it. A row whose cover is marked "not built yet" names the step
+that will cover it, and the item stays on ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +83,10 @@ item stays on ``signoff/pending`` until then.
      - The off_centroid patch swaps an A unit with its B neighbour (ABBA to
        BABA), and a declared group with no device fails with its own message.
      - The off_centroid fault in ``signoff/gmcells.toml`` and
-       ``tests/test_off_centroid.py`` (the patched cell is clean in the kit's
-       DRC and KLayout LVS and fails the centroid check).
+       ``tests/test_off_centroid.py``. The test builds a patched copy, runs
+       ``signoff run signoff/gmcells.toml --only drc,lvs`` on it, which must
+       pass for the cell, runs the kit's KLayout LVS deck, which must match,
+       and requires the centroid check to fail with a centroid message.
    * - R9
      - Shortening the rppd load lowers the gain, because the gain follows
        RL/RB, so the fault is caught below 3.8 V/V and not above 4.2 V/V.

@@ -13,7 +13,6 @@ from gmcells import kit
 MATCH     = "INFO : Congratulations! Netlists match."
 MISMATCH  = "ERROR : Netlists don't match"
 NET_ONLY  = "Selected NET_ONLY option: true"
-TIMEOUT_S = 600
 
 
 def deck():
@@ -96,10 +95,7 @@ def run(gds, cdl, run_dir, cell=None):
     if cell:
         command.append("--topcell=" + cell)
     try:
-        done = subprocess.run(command, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        return fail("time-out after %d s" % TIMEOUT_S)
+        done = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
         return fail(str(error))
     if done.returncode != 0:

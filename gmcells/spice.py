@@ -12,6 +12,13 @@ from gmcells import kit
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
+# iteration counts, ngspice's own defaults written out
+LIMITS = {"itl1":      100,     # operating point
+          "itl2":      50,      # each point of a DC sweep
+          "itl4":      10,      # each transient time point
+          "gminsteps": 1,
+          "srcsteps":  1}
+
 
 class SimulationError(RuntimeError):
     pass
@@ -24,28 +31,34 @@ def models(corner="mos_tt", resistors="res_typ"):
     return ".lib cornerMOSlv.lib %s\n.lib cornerRES.lib %s\n" % (corner, resistors)
 
 
-def run(deck, folder, name="deck.sp", limit=600):
+def limited(deck):
+    """The deck with the iteration counts set just below its title line."""
+    title, _, body = deck.partition("\n")
+    options = " ".join("%s=%d" % item for item in LIMITS.items())
+    return "%s\n.options %s\n%s" % (title, options, body)
+
+
+def run(deck, folder, name="deck.sp"):
     """Runs one deck in batch mode in its own folder and returns its output."""
     os.makedirs(folder, exist_ok=True)
     init = kit.kit_path("libs.tech", "ngspice", ".spiceinit")
     with open(init) as handle:
         text = handle.read()
 
-    # one thread a run, so that parallel workers share the cores fairly
+    # One thread a run, so that parallel workers share the cores fairly. The
+    # work is bounded by the iteration counts and the transient's own maximum
+    # step; a run that hangs is left to CI's budget for the whole run.
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(text + "\nset num_threads=1\n")
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
-        handle.write(deck)
+        handle.write(limited(deck))
 
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     environment = dict(os.environ, PDK=kit.KIT)
-    try:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=limit)
-    except subprocess.TimeoutExpired:
-        raise SimulationError("ngspice did not finish %s" % path)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     with open(os.path.join(folder, "ngspice.out"), "w") as handle:
         handle.write(output)

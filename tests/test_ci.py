@@ -14,7 +14,7 @@ from conftest import ROOT
 def judge(tmp_path, status, text):
     log = tmp_path / "run.log"
     log.write_text(text)
-    script = 'SIGNOFF_TIMEOUT=45m; source .ci/judge; judge %d "%s"' % (status, log)
+    script = 'source .ci/judge; judge %d "%s"' % (status, log)
     return subprocess.run(["bash", "-c", script], cwd=ROOT,
                           capture_output=True, text=True).returncode
 
@@ -41,6 +41,24 @@ def test_ci_fails_without_signoff(tmp_path):
                            if os.path.realpath(part) != os.path.realpath(where))
     assert shutil.which("signoff", path=path) is None
     result = subprocess.run(["bash", ".ci/run"], cwd=ROOT, capture_output=True, text=True,
-                            env=dict(os.environ, PATH=path), timeout=60)
+                            env=dict(os.environ, PATH=path))
     assert result.returncode != 0
     assert "signoff is not on PATH" in result.stderr
+
+
+def test_whole_run_stops_at_its_budget(tmp_path):
+    # A copy of the script meets a Python that hangs while the venv is made,
+    # so only the budget can end the run
+    shutil.copytree(ROOT / ".ci", tmp_path / ".ci")
+    python = tmp_path / "hanging_python"
+    python.write_text("#!/bin/sh\nexec sleep 300\n")
+    python.chmod(0o755)
+    environment = {key: value for key, value in os.environ.items()
+                   if key != "CI_WITHIN_BUDGET"}
+    environment.update(CI_BUDGET="3s", PYTHON_EXE=str(python))
+    result = subprocess.run(["bash", ".ci/run"], cwd=tmp_path, capture_output=True,
+                            text=True, env=environment)
+    assert result.returncode == 1
+    assert "ci: the whole run passed its budget of 3s" in result.stderr
+    assert "==== Python environment ====" in result.stdout
+    assert not (tmp_path / "build" / "venv").exists()

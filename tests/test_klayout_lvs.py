@@ -136,6 +136,6 @@ def test_extraction_only_run_fails(tmp_path):
     gds, cdl = views(CELLS[0])
     subprocess.run([sys.executable, klayout_lvs.deck(), "--layout=%s" % gds,
                     "--netlist=", "--run_dir=%s" % tmp_path, "--run_mode=deep"],
-                   capture_output=True, timeout=klayout_lvs.TIMEOUT_S)
+                   capture_output=True)
     log = klayout_lvs.layout_log(str(gds), str(tmp_path))
     assert klayout_lvs.verdict(log, cdl) == "extraction only"

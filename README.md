@@ -70,7 +70,7 @@ The library and its flow need the tools below on PATH, except the PDK, which mus
 
 | Tool       | Version | Used for                                         |
 |------------|---------|--------------------------------------------------|
-| KLayout    | 0.30    | drawing the test cells, DRC                      |
+| KLayout    | 0.30    | drawing the test cells, the kit's LVS deck       |
 | IHP SG13G2 |         | PDK in `$PDK_ROOT/ihp-sg13g2`                    |
 | Python     | 3.11    | the `gmcells` package, with the `klayout` module |
 | ngspice    | 45      | benches, with `PDK=ihp-sg13g2`                   |
@@ -110,7 +110,9 @@ bash .ci/run
 | Signoff | `signoff run signoff/gmcells.toml`         | exit code 0 and a last line of PASS or OPEN   |
 | Signoff | `signoff run signoff/gmr_amp.toml`         | exit code 0 and a last line of PASS or OPEN   |
 
-Each signoff run is limited to 45 minutes, and its output is kept in `build/ci/NAME.signoff.log`. The open items of `signoff/pending` are printed at the end. A run that times out, crashes or ends on any other line fails CI.
+The tests run the kit's KLayout LVS deck on every test cell against its CDL view, because signoff's LVS uses Magic and Netgen. DRC is left to signoff, which runs the kit's KLayout DRC deck, so the project runs no DRC of its own.
+
+The whole script runs under one budget of 55 minutes (`CI_BUDGET`), which fits in the 60 minutes that CI has, and no step inside it has a time-out of its own. A run that passes its budget is stopped and fails CI. Each signoff run's output is kept in `build/ci/NAME.signoff.log`, and the open items of `signoff/pending` are printed at the end. A signoff run that crashes or ends on any other line fails CI.
 
 ## 6. Repository layout
 
