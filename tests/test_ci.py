@@ -55,10 +55,10 @@ def test_whole_run_stops_at_its_budget(tmp_path):
     python.chmod(0o755)
     environment = {key: value for key, value in os.environ.items()
                    if key != "CI_WITHIN_BUDGET"}
-    environment.update(CI_BUDGET="3s", PYTHON_EXE=str(python))
+    environment.update(CI_BUDGET="3", PYTHON_EXE=str(python))
     result = subprocess.run(["bash", ".ci/run"], cwd=tmp_path, capture_output=True,
                             text=True, env=environment)
     assert result.returncode == 1
-    assert "ci: the whole run passed its budget of 3s" in result.stderr
+    assert "ci: the whole run passed its budget of 3 s" in result.stderr
     assert "==== Python environment ====" in result.stdout
     assert not (tmp_path / "build" / "venv").exists()

@@ -112,7 +112,7 @@ bash .ci/run
 
 The tests run the kit's KLayout LVS deck on every test cell against its CDL view, because signoff's LVS uses Magic and Netgen. DRC is left to signoff, which runs the kit's KLayout DRC deck, so the project runs no DRC of its own.
 
-The whole script runs under one budget of 55 minutes (`CI_BUDGET`), which fits in the 60 minutes that CI has, and no step inside it has a time-out of its own. A run that passes its budget is stopped and fails CI. Each signoff run's output is kept in `build/ci/NAME.signoff.log`, and the open items of `signoff/pending` are printed at the end. A signoff run that crashes or ends on any other line fails CI.
+The whole script runs under one budget of 3300 s (`CI_BUDGET`), which fits in the 60 minutes that CI has, and no step inside it has a time-out of its own. A run that passes its budget is stopped and fails CI. Each signoff run's output is kept in `build/ci/NAME.signoff.log`, and the open items of `signoff/pending` are printed at the end. A signoff run that crashes or ends on any other line fails CI.
 
 ## 6. Repository layout
 
