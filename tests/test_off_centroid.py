@@ -3,13 +3,12 @@
 # =============================================================================
 
 import json
-import os
 import shutil
 import subprocess
 import sys
 
 from conftest import ROOT
-from gmcells import kit, klayout_lvs
+from gmcells import klayout_lvs
 
 PATCH = ROOT / "tests" / "faults" / "off_centroid.patch"
 CELL = "pair_n_abba"
@@ -27,8 +26,7 @@ def test_patched_pair_is_clean_and_fails_only_the_centroid(tmp_path):
     shutil.copy(ROOT / "Makefile", copy)
     subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=copy, check=True)
 
-    environment = dict(os.environ, KLAYOUT_PATH=kit.klayout_dir())
-    subprocess.run(["make", "-s", "cells"], cwd=copy, env=environment, check=True)
+    subprocess.run(["make", "-s", "cells"], cwd=copy, check=True)
     gds = copy / "build" / "gds" / ("%s.gds" % CELL)
     cdl = copy / "build" / "cdl" / ("%s.cdl" % CELL)
     groups = copy / "build" / "json" / ("%s.json" % CELL)

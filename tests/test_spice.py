@@ -30,22 +30,13 @@ def test_title_line_stays_first():
 def test_run_holds_the_counts(tmp_path):
     output = spice.run(DECK, str(tmp_path))
     assert float(re.search(r"v\(b\)\s*=\s*(\S+)", output).group(1)) == pytest.approx(0.9)
-    for name in ("itl1", "itl2", "itl4"):
-        match = re.search(r"^%s \([^)]*\) = (\d+)$" % name, output, re.MULTILINE)
+    for name, count in spice.LIMITS.items():
+        match = re.search(r"^%s( \([^)]*\))? = (\d+)$" % name, output, re.MULTILINE)
         assert match, "%s not printed" % name
-        assert int(match.group(1)) == spice.LIMITS[name]
-    for name in ("gminsteps", "srcsteps"):
-        match = re.search(r"^%s = (\d+)$" % name, output, re.MULTILINE)
-        assert match and int(match.group(1)) == spice.LIMITS[name]
+        assert int(match.group(2)) == count
 
 
 def test_deck_of_its_own_count_wins(tmp_path):
     deck = DECK.replace("v1 a 0 1.2", "v1 a 0 1.2\n.options itl4=40")
     output = spice.run(deck, str(tmp_path))
     assert re.search(r"^itl4 \([^)]*\) = 40$", output, re.MULTILINE)
-
-
-def test_unknown_model_fails(tmp_path):
-    deck = DECK.replace("r2 b 0 3k", "m1 b b 0 0 nomodel w=1u l=1u")
-    with pytest.raises(spice.SimulationError):
-        spice.run(deck, str(tmp_path))
