@@ -40,7 +40,18 @@ signoff: cells
 	signoff run signoff/gmcells.toml
 	signoff run signoff/gmr_amp.toml
 
+# -----------------------------------------------------------------------------
+# Sizing study
+# -----------------------------------------------------------------------------
+
+sizing:
+	PDK=ihp-sg13g2 $(PYTHON) -m gmcells.sizing --folder build/sizing --out doc/sizing.rst
+
+sizing-reduced:
+	PDK=ihp-sg13g2 $(PYTHON) -m gmcells.sizing --reduced --folder build/sizing-reduced \
+	  --out build/sizing-reduced/sizing.rst
+
 clean:
 	rm -rf build
 
-.PHONY: all cells print-cells verify test signoff clean
+.PHONY: all cells print-cells verify test signoff sizing sizing-reduced clean

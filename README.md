@@ -114,7 +114,18 @@ The tests run the kit's KLayout LVS deck on every test cell against its CDL view
 
 The whole script runs under one budget of 3300 s (`CI_BUDGET`), which fits in the 60 minutes that CI has, and no step inside it has a time-out of its own. A run that passes its budget is stopped and fails CI. Each signoff run's output is kept in `build/ci/NAME.signoff.log`, and the open items of `signoff/pending` are printed at the end. A signoff run that crashes or ends on any other line fails CI.
 
-## 6. Repository layout
+## 6. Sizing study
+
+The sizing study (`gmcells.sizing`) decides, before any schematic exists, whether one set of sizes of gmr_amp meets every feasibility condition of the architecture plan at its worst corner. It sweeps single devices, measures the kit's mismatch by seeded Monte Carlo, and simulates the bias core, its mirrors and the squarer together at the five corners of `signoff/gmr_amp.limits.toml`, at -20, 27 and 100 C and at 1.08, 1.2 and 1.32 V, for every candidate of its search. Its report is `doc/sizing.rst`, which is generated and committed with its generator.
+
+| Command               | Runs                                           | Writes                              |
+|-----------------------|------------------------------------------------|-------------------------------------|
+| `make sizing`         | the whole search and both architectures        | `doc/sizing.rst`                    |
+| `make sizing-reduced` | one candidate of each architecture, 20 seeds   | `build/sizing-reduced/sizing.rst`   |
+
+Both use every core unless `SIZING_WORKERS` says otherwise, each ngspice run with one thread. The tests run the reduced form.
+
+## 7. Repository layout
 
 The repository is organised as follows. Everything under `build/` is generated.
 
@@ -122,6 +133,7 @@ The repository is organised as follows. Everything under `build/` is generated.
 |-------------------|----------------------------------------------------------------|
 | `gmcells/`        | primitives, PDK access, routing and netlists                   |
 | `gmcells/verify/` | layout checks run on written GDS (`python3 -m gmcells.verify`) |
+| `gmcells/sizing/` | sizing study of gmr_amp (`python3 -m gmcells.sizing`)          |
 | `cells/`          | test cell scripts, one per cell                                |
 | `cells/benches/`  | ngspice benches run by `signoff` on the extracted cells        |
 | `signoff/`        | `signoff` configurations, limits and the pending list          |
