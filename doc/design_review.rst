@@ -49,9 +49,9 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
        study at every corner, with fallbacks named.
      - The sizing study runs an operating point at vd = +100 mV and 1.08 V at
        every corner and at -20, 27 and 100 C, and prints each device's
-       VDS - VDSsat. For its best candidate (VCM 0.747 V) the squarer device,
-       the shunt device and the rising-side follower fail at 100 C
-       (``doc/sizing.rst`` section 2). ``test_headroom_drop_against_square_law``
+       VDS - VDSsat. For its best candidate the squarer device, the shunt
+       device and the rising-side follower fail at 100 C, and the VCM window
+       that the margins leave is empty (``doc/sizing.rst`` sections 1 and 2). ``test_headroom_drop_against_square_law``
        compares the loaded side's drop with the square law at one point.
    * - R4
      - Short-channel terms and the overdrive swing over temperature break the

@@ -10,7 +10,7 @@ import pytest
 from conftest import ROOT
 from gmcells import kit, spice
 from gmcells.sizing import __main__ as command
-from gmcells.sizing import circuit, corners, study
+from gmcells.sizing import circuit, corners, report, study
 
 # a candidate calibrated at 0.13 um without self-cascode or level shift, rounded
 SIZES = circuit.Sizes(squarer_l=0.13, squarer_w=9.84, shunt_w=9.84, core_w=2.285)
@@ -203,6 +203,25 @@ def test_headroom_drop_against_square_law(typical):
 def test_code_nine_scales_the_whole_follower_current(typical):
     ratio = typical.at("ib", 27, 1.2, 9) / typical.at("ib", 27, 1.2, 8)
     assert ratio == pytest.approx(41 / 40, abs=0.01)
+
+
+@pytest.mark.parametrize("shunt, follower, expected", [
+    (0.05, 0.10, (0.75, 0.90)),         # open window
+    (-0.02, 0.01, (0.82, 0.81)),        # shunt and follower both short
+])
+def test_vcm_window_from_the_margins(shunt, follower, expected):
+    figures = {}
+    for temp in corners.TEMPERATURES:
+        key = circuit.Condition(temp, 1.08, 8).key
+        # the hotter, the worse on both sides
+        extra = 0.01 if temp == 100 else 0.0
+        figures.update({"sat_msn_" + key: shunt - extra, "sat_map_" + key: follower + 0.05,
+                        "sat_mfp_" + key: follower - extra, "sat_mfn_" + key: follower + 0.1})
+    candidate = study.Candidate({}, circuit.Sizes(), 0.8,
+                                {"tt": study.Corner("tt", 8, [], figures)}, [])
+    low, high = report.window(candidate)
+    assert (low, high) == pytest.approx((expected[0] + 0.01, expected[1] - 0.01))
+    assert ("empty" in report.window_text(candidate)) is (low > high)
 
 
 # -----------------------------------------------------------------------------

@@ -16,11 +16,12 @@ TABLE_CURRENT = 100e-6      # A, current of the gm coefficient
 
 REASONS = {
     2: "Not simulated. It frees headroom on RL but leaves the constant-gm bias, so the "
-       "overdrive still swings with mobility, and the trade of section 1 between offset "
-       "and current stays.",
+       "overdrive and the current still swing with mobility, and the trade of section 1 "
+       "stays.",
     3: "Not simulated. The replica that makes VC independent of the supply is not drawn in "
-       "the study circuit. It sets the overdrive directly rather than gm, so it is the one "
-       "fallback that could break the trade of section 1, and it is the next to build.",
+       "the study circuit. Any bias that holds gm x RL of a square-law squarer must raise "
+       "the overdrive as mobility falls, by the current ratio of section 4, so the trade "
+       "of section 1 stays.",
     4: "Not simulated. A PMOS core still holds gm constant, so the squarer's overdrive and "
        "current swing as with the NMOS core, and design review B2 finds a mobility-ratio "
        "residue of 3 to 6 % on top.",
@@ -169,6 +170,27 @@ def describe(choice):
                choice["degeneration"], choice["core_l"], cascode, shift))
 
 
+def window(candidate):
+    """First-order VCM window at 1.08 V over every corner and temperature.
+    X follows VCM, so the shunt device's margin grows with it while the
+    squarer device's and the followers' shrink."""
+    rising = [name for name in ("map", "mfp", "mfn") if name in circuit.margins(candidate.sizes)]
+    low, high = [], []
+    for result in candidate.results.values():
+        for temp in corners.TEMPERATURES:
+            low.append(candidate.vcm - result.at("sat_msn", temp, study.LOW_SUPPLY))
+            high.append(candidate.vcm + min(result.at("sat_" + name, temp, study.LOW_SUPPLY)
+                                            for name in rising))
+    return max(low), min(high)
+
+
+def window_text(candidate):
+    low, high = window(candidate)
+    if low > high:
+        return "empty (%.3f V needed below %.3f V)" % (low, high)
+    return "%.3f to %.3f V" % (low, high)
+
+
 def condition_rows(candidate):
     rows = []
     for row in candidate.rows:
@@ -238,13 +260,18 @@ def write(result, command):
         ["Level shift", ("%d rppd units from the follower drain to the shunt gate, sink "
                          "%d core diodes" % (sizes.shift, circuit.SINK)) if sizes.shift
          else "none"],
-        ["VCM", "%.3f V" % best.vcm],
+        ["VCM", "%.3f V, window %s" % (best.vcm, window_text(best))],
     ], [30, 70])
 
     lines += ["The squarer's length sets the trade below, shown by the best candidate at",
-              "each length. Short devices keep the overdrive swing small but need more",
-              "area than their current allows for the offset, and long devices meet the",
-              "offset but swing the overdrive and the current over temperature.", ""]
+              "each length. Holding the gm of one device from -20 to 100 C takes %.2f"
+              % result.ratios[min(result.ratios)],
+              "times the current at %g um and %.2f times at %g um (section 4), whatever"
+              " the bias."
+              % (min(result.ratios), result.ratios[max(result.ratios)], max(result.ratios)),
+              "Short devices keep that swing small but have too little area for the",
+              "offset at the current they carry, and long devices meet the offset but",
+              "swing the overdrive and the current over temperature.", ""]
     trade = ["offset, 3 sigma", "squarer on, VOV0", "supply current", "linearity",
              "drift, lowest", "drift, highest"]
     rows = []
