@@ -184,7 +184,7 @@ def netlist(sizes):
         lines += resistor("rs", "xp", "xn", sizes.degeneration)
     lines += ["vg%d g%d vdd 0" % (index, index) for index in range(len(LEGS))]
     lines += ["vh%d h%d 0 0" % (index, index) for index in range(len(LEGS))]
-    return [line.replace(" inp ", " INP ").replace(" inn ", " INN ") for line in lines]
+    return lines
 
 
 # -----------------------------------------------------------------------------
@@ -320,8 +320,8 @@ def deck(sizes, corner, conditions, vcm, title="* gmr_amp sizing study"):
         "vvdd vdd 0 1.2",
         "vcm cm 0 %g" % vcm,
         "vd d 0 0",
-        "ep INP cm d 0 0.5",
-        "en INN cm d 0 -0.5",
+        "ep inp cm d 0 0.5",
+        "en inn cm d 0 -0.5",
         ".control",
     ]
     for condition in conditions:

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import dataclasses
+import itertools
 import math
 
 from gmcells import spice
@@ -356,17 +357,8 @@ class Candidate:
 
 def candidates(grid):
     keys = list(grid)
-    for values in _product([grid[key] for key in keys]):
+    for values in itertools.product(*(grid[key] for key in keys)):
         yield dict(zip(keys, values))
-
-
-def _product(lists):
-    if not lists:
-        yield ()
-        return
-    for head in lists[0]:
-        for tail in _product(lists[1:]):
-            yield (head,) + tail
 
 
 def sizes_of(choice):
