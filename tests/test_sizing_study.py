@@ -22,7 +22,7 @@ def typical(tmp_path_factory):
     """The study circuit at tt over the three supplies at 27 C, code 8."""
     folder = tmp_path_factory.mktemp("typical")
     deck = study.condition_deck(SIZES, corners.corner("tt"), VCM, 8, (27,), corners.SUPPLIES)
-    figures = study.read(spice.run(deck, str(folder)), [])
+    figures = corners.read(spice.run(deck, str(folder)), [])
     return study.Corner("tt", 8, [], figures)
 
 
@@ -230,12 +230,17 @@ def test_vcm_window_from_the_margins(shunt, follower, expected):
 
 def test_missing_figure_fails():
     with pytest.raises(corners.SizingError):
-        study.read("gain_t27_v120_c8 = 4.0\n", ["gain_t27_v120_c8", "dev_t27_v120_c8"])
+        corners.read("gain_t27_v120_c8 = 4.0\n", ["gain_t27_v120_c8", "dev_t27_v120_c8"])
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(corners.SizingError, match="twice"):
+        corners.read("gain_t27_v120_c8 = 4.0\ngain_t27_v120_c8 = 4.1\n", ["gain_t27_v120_c8"])
 
 
 def test_garbled_figure_fails():
     with pytest.raises(spice.SimulationError):
-        study.read("gain_t27_v120_c8 = 4.0x\n", ["gain_t27_v120_c8"])
+        corners.read("gain_t27_v120_c8 = 4.0x\n", ["gain_t27_v120_c8"])
 
 
 def test_unknown_corner_fails():

@@ -72,6 +72,24 @@ def corner(name, path=LIMITS):
 
 
 # -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def read(output, names):
+    """Every figure of one run by name; each name asked for must be printed
+    exactly once."""
+    found = {}
+    for name, value in spice.figures(output):
+        if name in found and name in names:
+            raise SizingError("figure %s is printed twice" % name)
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SizingError("ngspice output lacks %s" % ", ".join(missing[:4]))
+    return found
+
+
+# -----------------------------------------------------------------------------
 # Parallel runs
 # -----------------------------------------------------------------------------
 

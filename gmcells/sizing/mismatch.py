@@ -24,7 +24,6 @@ import dataclasses
 import math
 import pathlib
 
-from gmcells import spice
 from gmcells.sizing import corners
 from gmcells.sizing.corners import SizingError
 
@@ -128,11 +127,7 @@ def rppd_pair_deck(width, length, seed):
 
 def figure(output, name):
     """The one figure of that name in an ngspice output."""
-    found = [value for key, value in spice.figures(output) if key == name]
-    if len(found) != 1:
-        raise SizingError("%d figures named %s in the output, expected one"
-                          % (len(found), name))
-    return found[0]
+    return corners.read(output, [name])[name]
 
 
 def deck(kind, size, seed):

@@ -6,7 +6,6 @@ import dataclasses
 import itertools
 import math
 
-from gmcells import spice
 from gmcells.sizing import circuit, corners
 
 TARGET = 4.0        # V/V
@@ -97,15 +96,6 @@ def condition_deck(sizes, corner, vcm, code, temperatures, supplies):
     return circuit.deck(sizes, corner, conditions, vcm)
 
 
-def read(output, names):
-    """Figures of one run, each name required."""
-    found = dict(spice.figures(output))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise corners.SizingError("ngspice output lacks %s" % ", ".join(missing[:4]))
-    return found
-
-
 def evaluate(sizes, vcm, corner_list, folder, temperatures=corners.TEMPERATURES,
              supplies=corners.SUPPLIES):
     """Trim at 27 C and 1.2 V, then every temperature and supply at the code,
@@ -115,7 +105,7 @@ def evaluate(sizes, vcm, corner_list, folder, temperatures=corners.TEMPERATURES,
     codes = {}
     for corner in corner_list:
         keys = ["gain_" + circuit.Condition(27, 1.2, code).key for code in range(16)]
-        figures = read(outputs["trim_%s" % corner.name], keys)
+        figures = corners.read(outputs["trim_%s" % corner.name], keys)
         gains = [figures[key] for key in keys]
         codes[corner.name] = (trim_search(lambda code: gains[code]), gains)
 
@@ -131,7 +121,7 @@ def evaluate(sizes, vcm, corner_list, folder, temperatures=corners.TEMPERATURES,
             for vdd in supplies:
                 key = circuit.Condition(temp, vdd, code).key
                 names += ["%s_%s" % (name, key) for name in circuit.figures(sizes)]
-        figures = read(outputs["points_%s" % corner.name], names)
+        figures = corners.read(outputs["points_%s" % corner.name], names)
         results[corner.name] = Corner(corner.name, code, gains, figures)
     return results
 
@@ -312,8 +302,9 @@ def calibrate(sizes, target, folder, corner=None, vcm=VCM):
         low = circuit.Condition(27, LOW_SUPPLY, circuit.NOMINAL_CODE, False, True)
         name = "calibrate_%d" % round_number
         outputs = corners.run_all([(name, circuit.deck(sizes, corner, [rest, low], vcm))], folder)
-        figures = read(outputs[name], ["gain_" + rest.key, "ov_" + rest.key, "weak_" + rest.key]
-                       + ["sat_%s_%s" % (device, low.key) for device in circuit.margins(sizes)])
+        wanted = ["gain_" + rest.key, "ov_" + rest.key, "weak_" + rest.key]
+        wanted += ["sat_%s_%s" % (device, low.key) for device in circuit.margins(sizes)]
+        figures = corners.read(outputs[name], wanted)
         gain = figures["gain_" + rest.key]
         measured = figures["ov_" + rest.key] if squarer else 1 / (1 - figures["weak_" + rest.key])
         if gain <= 0 or measured <= 0:
