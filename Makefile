@@ -7,7 +7,9 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON       ?= python3
 export PDK_ROOT KLAYOUT_PATH
 
-CELLS   := pair_n_abba pair_n_cross pair_n_short pair_p_abba
+MATCHED := pair_n_abba pair_n_cross pair_n_short pair_p_abba
+RINGS   := ring_p_small ring_p_large ring_n_small ring_n_large
+CELLS   := $(MATCHED) $(RINGS)
 LIBRARY := $(wildcard gmcells/*.py)
 
 # -----------------------------------------------------------------------------
@@ -18,19 +20,29 @@ all: cells
 
 cells: $(CELLS:%=build/gds/%.gds)
 
+# The kit's PCell library writes its preprocessed modules under one fixed name
+# in the temporary folder, so each klayout run is given a folder of its own.
 build/gds/%.gds: cells/%.py $(LIBRARY)
-	KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz -rd out=build -r $<
+	mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz -rd out=build -r $<
 
 print-cells:
 	@echo $(CELLS)
+
+print-matched:
+	@echo $(MATCHED)
 
 # -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
 
+# the centroid check on cells with matched groups, the ring check on every cell
 verify: cells
-	for cell in $(CELLS); do \
+	for cell in $(MATCHED); do \
 	  $(PYTHON) -m gmcells.verify centroid build/gds/$$cell.gds build/json/$$cell.json || exit 1; \
+	done
+	for cell in $(CELLS); do \
+	  $(PYTHON) -m gmcells.verify ring build/gds/$$cell.gds build/json/$$cell.json || exit 1; \
 	done
 
 test: cells
@@ -54,4 +66,4 @@ sizing-reduced:
 clean:
 	rm -rf build
 
-.PHONY: all cells print-cells verify test signoff sizing sizing-reduced clean
+.PHONY: all cells print-cells print-matched verify test signoff sizing sizing-reduced clean

@@ -27,6 +27,7 @@ def write_cell(primitive, out_dir, note=""):
                         paths["spice"], paths["cdl"], note)
     with open(paths["json"], "w") as handle:
         json.dump({"cell": primitive.name, "groups": primitive.groups,
-                   "matched": primitive.matched}, handle, indent=1)
+                   "matched": primitive.matched, "rings": primitive.rings},
+                  handle, indent=1)
         handle.write("\n")
     return paths

@@ -2,22 +2,17 @@
 # diffpair.py : common-centroid differential pair with end dummies
 # =============================================================================
 
-from gmcells import devices, kit, route
+from gmcells import devices, guardring, kit, route
 from gmcells.netlist import Device
 
 PITCH = 0.6             # track pitch, um
 TRACK_GAP = 0.6         # device edge or gate bar to the first track, um
 UNIT_GAP = 0.42         # Activ space between units, um
-TAP_GAP = 0.6           # Activ space from the end dummy to the tap, um
-TAP_OVERHANG = 0.2      # tap beyond the pads of the outer bulk tracks, um
+TAP_GAP = 0.6           # end dummy to the side buses, um
 BAR_NEAR = 0.20         # gate bar edges below the Activ, um
 BAR_FAR = 0.46
-WELL_MARGIN = 0.62      # NWell beyond the p+ Activ and the well tap, um
 IMPLANT_MARGIN = 0.3    # pSD beyond the pmos row ends, um
 IMPLANT_COVER = 0.6     # pSD beyond the pmos Activ over the gate contacts, um
-
-
-SUBSTRATE = {"ptap1": "sub!", "ntap1": "well!"}
 
 
 class DiffPair:
@@ -53,6 +48,7 @@ class DiffPair:
         self.devices = []
         self.groups = []
         self.ports = []
+        self.rings = []
 
     # -------------------------------------------------------------------------
     # Unit geometry
@@ -82,13 +78,6 @@ class DiffPair:
         self.params = params
         return cell
 
-    def _tap(self, layout, height):
-        kind = "ptap1" if self.kind == "nmos" else "ntap1"
-        width = kit.rule("ptap1_defW") if kind == "ptap1" else "%gu" % kit.rule("NBL_a")
-        params = {"w": width, "l": devices.length(height)}
-        self.tap_width = devices.microns(width)
-        return kind, params, devices.pcell(layout, kind, params)
-
     # -------------------------------------------------------------------------
     # Drawing
     # -------------------------------------------------------------------------
@@ -97,7 +86,7 @@ class DiffPair:
         import klayout.db as db
 
         top = route.Drawer(layout, cell)
-        self.body = SUBSTRATE["ptap1" if self.kind == "nmos" else "ntap1"]
+        self.body = guardring.KINDS["ptap1" if self.kind == "nmos" else "ntap1"]["body"]
         unit = self._unit(layout)
         finger = self.w
         slots = len(self.rows[0]) + 2
@@ -159,38 +148,45 @@ class DiffPair:
         for y in shields:
             tracks.append((bulk, y))
 
-        # taps at both row ends, tied by a bulk track at the top and bottom
+        # outer bulk tracks, so that the outer gate and drain tracks have a
+        # bulk neighbour like the inner ones
         levels = [y for _, y in tracks]
-        low, high = min(levels) - PITCH, max(levels) + PITCH
-        kind, tap_params, tap = self._tap(layout, high - low + route.PAD + 2 * TAP_OVERHANG)
-        left_tap = xs[0] - TAP_GAP - self.tap_width
-        right_tap = xs[-1] + self.unit_width + TAP_GAP
-        tap_bottom = low - route.PAD / 2 - TAP_OVERHANG
-        for index, x in enumerate((left_tap, right_tap)):
-            top.place(tap, x, tap_bottom)
-            self.devices.append(Device("T%d" % (index + 1), devices.TAP_MODELS[kind],
-                                       [bulk, SUBSTRATE[kind]], tap_params, kind="tap"))
-        for y in (low, high):
-            tracks.append((bulk, y))
-        for _, direction, anchor, _ in rows:
-            sign = 1 if direction == "up" else -1
-            y1, y2 = anchor - sign * BAR_FAR, anchor + sign * (finger + BAR_FAR)
-            top.box("Metal1.drawing", left_tap + self.tap_width / 2, y1, xs[0] + self.strips[0], y2)
-            top.box("Metal1.drawing", xs[-1] + self.strips[-1], y1,
-                    right_tap + self.tap_width / 2, y2)
+        tracks += [(bulk, min(levels) - PITCH), (bulk, max(levels) + PITCH)]
 
-        # implants and well
+        # implants
         if self.kind == "pmos":
             for _, direction, anchor, _ in rows:
                 y1 = anchor if direction == "up" else anchor - finger
                 top.box("pSD.drawing", xs[0] - IMPLANT_MARGIN, y1 - IMPLANT_COVER,
                         xs[-1] + self.unit_width + IMPLANT_MARGIN, y1 + finger + IMPLANT_COVER)
-            tap_top = tap_bottom + devices.microns(tap_params["l"])
-            top.box("NWell.drawing", left_tap - WELL_MARGIN, tap_bottom - WELL_MARGIN,
-                    right_tap + self.tap_width + WELL_MARGIN, tap_top + WELL_MARGIN)
 
-        # tracks, side buses and labels
-        self._tracks(top, tracks, first, last, left_tap, right_tap, two_rows)
+        # signal tracks and side buses, then the ring around all of it
+        self._tracks(top, [item for item in tracks if item[0] != bulk], first, last,
+                     xs[0] - TAP_GAP, xs[-1] + self.unit_width + TAP_GAP)
+        box = cell.bbox()
+        inner = (box.left / 1000 - guardring.GAP, box.bottom / 1000 - guardring.GAP,
+                 box.right / 1000 + guardring.GAP, box.top / 1000 + guardring.GAP)
+        kind = "ptap1" if self.kind == "nmos" else "ntap1"
+        self.ring = guardring.GuardRing(self.name + ".ring", kind, inner, bulk, label=False)
+        self.ring.draw(layout, cell, top)
+        self.devices += self.ring.devices
+        self.rings = self.ring.rings
+
+        # dummies and bulk shields tie to the ring's sides
+        left, right = self.ring.centre[0], self.ring.centre[2]
+        for _, direction, anchor, _ in rows:
+            sign = 1 if direction == "up" else -1
+            y1, y2 = anchor - sign * BAR_FAR, anchor + sign * (finger + BAR_FAR)
+            top.box("Metal1.drawing", left, y1, xs[0] + self.strips[0], y2)
+            top.box("Metal1.drawing", xs[-1] + self.strips[-1], y1, right, y2)
+        for index, (net, y) in enumerate(item for item in tracks if item[0] == bulk):
+            top.via1(left, y)
+            top.via1(right, y)
+            top.box("Metal2.drawing", left - route.PAD / 2, y - route.TRACK / 2,
+                    right + route.PAD / 2, y + route.TRACK / 2)
+            if index == 0:
+                top.label("Metal2", bulk, (first + last) / 2, y)
+
         self.ports = []
         for letter in "AB":
             for key in "dgs":
@@ -251,25 +247,20 @@ class DiffPair:
         row.box("Metal1.drawing", x + edge - half, -BAR_FAR, x + edge + half,
                 finger + BAR_FAR)
 
-    def _tracks(self, top, tracks, first, last, left_tap, right_tap, two_rows):
+    def _tracks(self, top, tracks, first, last, left_edge, right_edge):
         nets = self.nets
         buses = {}
-        if two_rows:
+        if len(self.rows) == 2:
             # nets with tracks above and below the array meet on Metal3 at the sides
             left = [nets["A"]["d"], nets["A"]["s"]]
             right = [nets["B"]["d"], nets["B"]["s"]]
             for index, net in enumerate(left):
-                buses.setdefault(net, []).append(left_tap - TAP_GAP - index * PITCH)
+                buses.setdefault(net, []).append(left_edge - index * PITCH)
             for index, net in enumerate(right):
-                buses.setdefault(net, []).append(right_tap + self.tap_width + TAP_GAP
-                                                 + index * PITCH)
+                buses.setdefault(net, []).append(right_edge + index * PITCH)
         labelled = set()
         for net, y in tracks:
             xs = [first, last] + buses.get(net, [])
-            if net == self.bulk:
-                xs = [left_tap + self.tap_width / 2, right_tap + self.tap_width / 2]
-                for x in xs:
-                    top.via1(x, y)
             top.box("Metal2.drawing", min(xs) - route.PAD / 2, y - route.TRACK / 2,
                     max(xs) + route.PAD / 2, y + route.TRACK / 2)
             for bus in buses.get(net, []):

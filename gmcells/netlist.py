@@ -23,21 +23,31 @@ def spice_line(device):
         return "X%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
                                  _params(device.params, ("w", "l", "ng", "m")))
     if device.kind == "tap":
-        return "X%s %s %s R=%.6g %s" % (device.name, " ".join(device.pins), device.model,
-                                        tap_resistance(device),
-                                        _params(device.params, ("w", "l")))
+        return ("X%s %s %s R=%.6g %s" % (device.name, " ".join(device.pins), device.model,
+                                         tap_resistance(device),
+                                         _params(device.params, ("w", "l")))).rstrip()
     raise ValueError("unknown device kind %r" % device.kind)
+
+
+def tap_geometry(device):
+    """Area in um2 and perimeter in um of a tap, from A and P or from w and l."""
+    from gmcells import devices
+
+    if "A" in device.params:
+        return float(device.params["A"]), float(device.params["P"])
+    width = devices.microns(device.params["w"])
+    height = devices.microns(device.params["l"])
+    return width * height, 2 * (width + height)
 
 
 def tap_resistance(device):
     # area and perimeter terms in parallel, as the kit's schematic symbols compute it
     from gmcells import devices, kit
 
-    width = devices.microns(device.params["w"]) * 1e-6
-    height = devices.microns(device.params["l"]) * 1e-6
+    area, perimeter = tap_geometry(device)
     area_term = devices.microns(kit.rule(device.model + "_raspec")) * 1e-6
     perimeter_term = devices.microns(kit.rule(device.model + "_rpspec")) * 1e-6
-    return 1.0 / (width * height / area_term + 2.0 * (width + height) / perimeter_term)
+    return 1.0 / (area * 1e-12 / area_term + perimeter * 1e-6 / perimeter_term)
 
 
 def cdl_line(device):
@@ -46,13 +56,9 @@ def cdl_line(device):
         return "M%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
                                  _params(device.params, ("w", "l", "ng", "m")))
     if device.kind == "tap":
-        from gmcells import devices
-
-        width = devices.microns(device.params["w"])
-        height = devices.microns(device.params["l"])
-        return "R%s %s %s A=%.6gp P=%.6gu" % (device.name, " ".join(device.pins),
-                                              device.model, width * height,
-                                              2 * (width + height))
+        area, perimeter = tap_geometry(device)
+        return "R%s %s %s A=%.10gp P=%.10gu" % (device.name, " ".join(device.pins),
+                                                device.model, area, perimeter)
     raise ValueError("unknown device kind %r" % device.kind)
 
 

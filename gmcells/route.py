@@ -84,9 +84,11 @@ class Drawer:
     # Ports
     # -------------------------------------------------------------------------
 
-    def label(self, metal, text, x, y, size=None):
+    def text(self, name, text, x, y):
         db = self.db
-        size = size or PAD
-        self.square(metal + ".pin", x, y, size)
         where = self.trans * db.Trans(dbu(x), dbu(y))
-        self.cell.shapes(self.index(metal + ".text")).insert(db.Text(text, where))
+        self.cell.shapes(self.index(name)).insert(db.Text(text, where))
+
+    def label(self, metal, text, x, y, size=None):
+        self.square(metal + ".pin", x, y, size or PAD)
+        self.text(metal + ".text", text, x, y)

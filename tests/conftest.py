@@ -2,13 +2,45 @@
 # conftest.py : shared paths and build products for the tests
 # =============================================================================
 
+import json
 import os
 import pathlib
+import shutil
+import subprocess
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
+
+
+def make_list(target):
+    """Words that a print target of the Makefile prints, such as its cell list."""
+    done = subprocess.run(["make", "-s", "--no-print-directory", target], cwd=ROOT,
+                          capture_output=True, text=True, check=True)
+    return done.stdout.split()
+
+
+def patched_copy(patch, folder):
+    """A copy of the project with a fault patch applied and its cells built."""
+    copy = folder / "copy"
+    for name in ("cells", "gmcells", "signoff"):
+        shutil.copytree(ROOT / name, copy / name)
+    shutil.copy(ROOT / "Makefile", copy)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    subprocess.run(["make", "-s", "cells"], cwd=copy, check=True)
+    return copy
+
+
+def signoff_items(copy, checks):
+    """Status of every item of the given checks, from signoff --only on a copy."""
+    result = subprocess.run(["signoff", "run", "signoff/gmcells.toml", "--only",
+                             ",".join(checks)], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1].startswith("SIGNOFF PARTIAL")
+    report = json.loads((copy / "build" / "signoff" / "gmcells" / "report.json").read_text())
+    return {check: {item["name"]: item["status"] for item in report["checks"][check]["items"]}
+            for check in checks}
 
 
 @pytest.fixture

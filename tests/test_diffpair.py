@@ -6,6 +6,7 @@ import json
 
 import pytest
 
+from conftest import make_list
 from gmcells import devices
 from gmcells.diffpair import DiffPair
 from gmcells.verify import check_centroids
@@ -42,7 +43,11 @@ def test_built_cell_declares_both_devices(built, cell):
     assert groups["matched"] == [["%s.A" % cell, "%s.B" % cell]]
 
 
-@pytest.mark.parametrize("cell", CELLS)
+def test_every_pair_has_matched_groups():
+    assert set(CELLS) <= set(make_list("print-matched"))
+
+
+@pytest.mark.parametrize("cell", make_list("print-matched"))
 def test_built_cell_passes_the_centroid_check(built, cell):
     result = check_centroids(str(built("gds", cell)), str(built("json", cell)))
     assert result.code == 0, result.lines
@@ -52,10 +57,13 @@ def test_built_cell_passes_the_centroid_check(built, cell):
                                                   ("pair_n_cross", 4, 8),
                                                   ("pair_n_short", 2, 8),
                                                   ("pair_p_abba", 2, 4)])
-def test_views_hold_every_unit_and_dummy(built, cell, dummies, units):
+def test_views_hold_every_unit_dummy_and_one_ring(built, cell, dummies, units):
     for kind in ("cdl", "spice"):
         lines = built(kind, cell).read_text().splitlines()
         mos = [line for line in lines if "sg13_lv_" in line]
         bulk = "VSS" if "_n_" in cell else "VDD"
         assert len(mos) == units + dummies
         assert sum(line.split()[1:4] == [bulk] * 3 for line in mos) == dummies
+        taps = [line for line in lines if line.split()[0] in ("RT1", "XT1")]
+        assert len(taps) == 1 and taps[0].split()[1] == bulk
+        assert len([line for line in lines if "tap1" in line]) == 1

@@ -3,23 +3,18 @@
 # =============================================================================
 
 import concurrent.futures
+import json
 import subprocess
 import sys
 
 import pytest
 
 from cases import lvs_cases as cases
-from conftest import ROOT as REPO
+from conftest import ROOT as REPO, make_list
 from gmcells import klayout_lvs
 
 
-def listed_cells():
-    done = subprocess.run(["make", "-s", "--no-print-directory", "print-cells"],
-                          cwd=REPO, capture_output=True, text=True, check=True)
-    return done.stdout.split()
-
-
-CELLS = listed_cells()
+CELLS = make_list("print-cells")
 
 
 def views(cell):
@@ -65,6 +60,16 @@ def test_width_change_fails(tmp_path):
     gds, cdl = views(cell)
     wide = cases.widened_cdl(cdl, tmp_path)
     assert klayout_lvs.run(gds, wide, tmp_path / "run", cell) == (
+        False, "klayout lvs fail: %s: netlists don't match" % cell)
+
+
+def test_ring_written_as_four_bars_fails(tmp_path):
+    # the deck adds up the bars' perimeters, which exceed the ring's own
+    cell = "ring_p_large"
+    gds, cdl = views(cell)
+    ring = json.loads((REPO / "build" / "json" / (cell + ".json")).read_text())["rings"][0]
+    bars = cases.four_bar_cdl(cdl, ring, tmp_path)
+    assert klayout_lvs.run(gds, bars, tmp_path / "run", cell) == (
         False, "klayout lvs fail: %s: netlists don't match" % cell)
 
 

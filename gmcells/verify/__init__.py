@@ -3,3 +3,4 @@
 # =============================================================================
 
 from .centroid import Result, check_centroids
+from .ring import check_rings

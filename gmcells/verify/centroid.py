@@ -46,20 +46,26 @@ class Result:
 # Groups file
 # -----------------------------------------------------------------------------
 
-def read_groups(path):
+def read_json(path, what, keys):
+    """The cell file's JSON object, which must hold keys of the given types."""
     if not os.path.isfile(path):
-        raise CheckError(f"no groups file {path}")
+        raise CheckError(f"no {what} file {path}")
     try:
         with open(path, encoding="utf-8") as handle:
             data = json.load(handle)
     except (OSError, UnicodeDecodeError, ValueError) as error:
-        raise CheckError(f"cannot read groups file {path}: {error}")
+        raise CheckError(f"cannot read {what} file {path}: {error}")
 
     if not isinstance(data, dict):
         raise CheckError(f"{path} does not hold a JSON object")
-    for key, kind in (("cell", str), ("groups", list), ("matched", list)):
+    for key, kind in keys:
         if not isinstance(data.get(key), kind):
             raise CheckError(f"{path} has no valid '{key}'")
+    return data
+
+
+def read_groups(path):
+    data = read_json(path, "groups", (("cell", str), ("groups", list), ("matched", list)))
 
     groups = {}
     for group in data["groups"]:

@@ -27,6 +27,25 @@ def widened_cdl(source, directory):
     raise ValueError("no active M card in %s" % source)
 
 
+def four_bar_cdl(source, ring, directory):
+    """The ring's one tap written as four bars, each with its own A and P."""
+    x1, y1, x2, y2 = ring["outer"]
+    width = ring["width"]
+    bars = [(x2 - x1, width)] * 2 + [(width, y2 - y1 - 2 * width)] * 2
+    lines = source.read_text().splitlines(keepends=True)
+    taps = [index for index, line in enumerate(lines) if line.startswith("RT")]
+    if len(taps) != 1:
+        raise ValueError("%s holds %d tap cards, not one" % (source, len(taps)))
+    words = lines[taps[0]].split()
+    cards = ["RT%d %s %s %s A=%.10gp P=%.10gu\n" % (index + 1, words[1], words[2], words[3],
+                                                   w * h, 2 * (w + h))
+             for index, (w, h) in enumerate(bars)]
+    lines[taps[0]:taps[0] + 1] = cards
+    path = directory / ("bars_" + source.name)
+    path.write_text("".join(lines))
+    return path
+
+
 def empty_cdl(directory, text=""):
     path = directory / "empty.cdl"
     path.write_text(text)

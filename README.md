@@ -1,20 +1,22 @@
 # maystable-gmcells
 
-gmcells is a Python library of matched layout primitives for the IHP SG13G2 process, drawn with `klayout.db`. Each primitive is written as a GDS cell together with its SPICE and CDL netlists and a JSON file that names its matched device groups, so that the layout can be held to DRC, LVS, extraction and a centroid check. The first block built from the primitives is gmr_amp, a differential Gm-R amplifier with a gain of 4 V/V.
+gmcells is a Python library of matched layout primitives for the IHP SG13G2 process, drawn with `klayout.db`. Each primitive is written as a GDS cell together with its SPICE and CDL netlists and a JSON file that names its matched device groups and its guard rings, so that the layout can be held to DRC, LVS, extraction, a centroid check and a ring check. The first block built from the primitives is gmr_amp, a differential Gm-R amplifier with a gain of 4 V/V.
 
 ## 1. Primitives
 
-The library is planned around five primitives, listed below. Only the differential pair is available in this release.
+The library is planned around five primitives, listed below. The differential pair and the guard ring are available in this release.
 
-| Primitive                                      | Class      | Status        |
-|------------------------------------------------|------------|---------------|
-| Common-centroid differential pair, end dummies | `DiffPair` | available     |
-| Ratioed current mirror                         |            | not available |
-| Interdigitated rppd unit-resistor array        |            | not available |
-| cap_cmim unit-capacitor array                  |            | not available |
-| Guard ring with substrate ties                 |            | not available |
+| Primitive                                      | Class       | Status        |
+|------------------------------------------------|-------------|---------------|
+| Common-centroid differential pair, end dummies | `DiffPair`  | available     |
+| Ratioed current mirror                         |             | not available |
+| Interdigitated rppd unit-resistor array        |             | not available |
+| cap_cmim unit-capacitor array                  |             | not available |
+| Guard ring with substrate ties                 | `GuardRing` | available     |
 
-`DiffPair` places two devices (A and B) in one row, or in two rows as a cross, from a pattern such as `ABBA` or `ABBA` over `BAAB`. Each letter is one unit of an even number of gates (two unless the cell says otherwise), so that its drain lies inside and the unit is symmetric. A dummy unit tied to the bulk is placed at each end of a row.
+`DiffPair` places two devices (A and B) in one row, or in two rows as a cross, from a pattern such as `ABBA` or `ABBA` over `BAAB`. Each letter is one unit of an even number of gates (two unless the cell says otherwise), so that its drain lies inside and the unit is symmetric. A dummy unit tied to the bulk is placed at each end of a row. The pair is drawn inside a guard ring of its own, whose Metal1 carries the bulk net. The dummies and the bulk tracks between and around the gate and drain tracks are tied to the ring's sides.
+
+`GuardRing` draws a closed ring around a clear box: p+ Activ in the substrate (`ptap1`) around NMOS devices, or n+ Activ in NWell (`ntap1`) around PMOS devices. Metal1 covers the whole ring, and contacts sit on its centre line at the contact pitch (0.34 um), with one on every corner. The box is grown until each side of the centre line is a whole number of pitches. The ring carries the kit's marker for a tap (a Substrate shape with the text `sub!`, or the NWell with the text `well`), so that the kit's KLayout LVS deck extracts the whole ring as one tap device. The netlists write that device with the ring's own area and perimeter, and the MOS bulks inside sit on its substrate or well net. Rings must neither touch nor overlap, because the deck extracts two such rings as one tap whose area and perimeter differ from those of the two rings.
 
 ## 2. Test cells
 
@@ -27,7 +29,16 @@ Every primitive is drawn at several sizes as test cells of its own. The test cel
 | `pair_n_short` | sg13_lv_nmos | ABBAABBA       | 0.5    | 0.13   | VSS  |
 | `pair_p_abba`  | sg13_lv_pmos | ABBA           | 2.0    | 0.5    | VDD  |
 
-The pair test cells share the ports below.
+The ring test cells each hold one device with its own pins inside a ring, at two sizes of ring for each type.
+
+| Cell           | Ring                 | Device                   | Clear box inside the ring |
+|----------------|----------------------|--------------------------|---------------------------|
+| `ring_p_small` | p+, `ptap1`          | sg13_lv_nmos, W 1, L 0.5 | the device and 0.6 um     |
+| `ring_p_large` | p+, `ptap1`          | sg13_lv_nmos, W 1, L 0.5 | 20 um by 8 um             |
+| `ring_n_small` | n+ in NWell, `ntap1` | sg13_lv_pmos, W 2, L 0.5 | the device and 0.6 um     |
+| `ring_n_large` | n+ in NWell, `ntap1` | sg13_lv_pmos, W 2, L 0.5 | 20 um by 8 um             |
+
+The pair test cells share the ports below. The ring test cells have `D`, `G` and `S` of their device, and `VSS` or `VDD` on the ring.
 
 | Port   | Connects                |
 |--------|-------------------------|
@@ -41,16 +52,20 @@ The pair test cells share the ports below.
 
 Each cell script in `cells/` is run by `klayout -zz -r` and writes the files listed here, with `CELL` standing for the cell name.
 
-| File                     | Contents                              |
-|--------------------------|---------------------------------------|
-| `build/gds/CELL.gds`     | layout                                |
-| `build/spice/CELL.spice` | SPICE netlist                         |
-| `build/cdl/CELL.cdl`     | CDL netlist, the LVS schematic        |
-| `build/json/CELL.json`   | matched groups for the centroid check |
+| File                     | Contents                                       |
+|--------------------------|------------------------------------------------|
+| `build/gds/CELL.gds`     | layout                                         |
+| `build/spice/CELL.spice` | SPICE netlist                                  |
+| `build/cdl/CELL.cdl`     | CDL netlist, the LVS schematic                 |
+| `build/json/CELL.json`   | matched groups and rings for the layout checks |
 
-## 3. Centroid check
+## 3. Layout checks
 
-The centroid check compares the gate centroids of matched groups in a written GDS file. It is run as follows.
+Extraction can see neither whether two devices share a centroid nor whether a ring is closed, because a ring and a single tap tie the substrate alike. Two checks of the written GDS stand in for it. `make verify` runs the centroid check on every cell with matched groups and the ring check on every cell, and the tests do the same.
+
+### 3.1 Centroid check
+
+The centroid check compares the gate centroids of matched groups. It is run as follows.
 
 ```
 python3 -m gmcells.verify centroid build/gds/pair_n_abba.gds build/json/pair_n_abba.json
@@ -58,11 +73,33 @@ python3 -m gmcells.verify centroid build/gds/pair_n_abba.gds build/json/pair_n_a
 
 A matched set passes when the gate centroids of its groups agree within 5 nm in x and in y. The exit code carries the result, as the table shows.
 
-| Exit code | Output begins with   | Meaning                                             |
-|-----------|----------------------|-----------------------------------------------------|
-| 0         | `centroid pass`      | every matched set shares one centroid               |
-| 1         | `centroid mismatch`  | two groups differ by more than 5 nm in x or y       |
-| 2         | `centroid error`     | a file could not be read or the check could not run |
+| Exit code | Output begins with                          | Meaning                                             |
+|-----------|---------------------------------------------|-----------------------------------------------------|
+| 0         | `centroid pass`                             | every matched set shares one centroid               |
+| 1         | `centroid mismatch`, `centroid no device`   | two groups differ by more than 5 nm in x or y, or a declared group has no device |
+| 2         | `centroid error`                            | a file could not be read or the check could not run |
+
+### 3.2 Ring check
+
+The ring check takes each ring that the cell declares and requires its Activ (p+ or n+ as its type asks), its implant and its Metal1 each to merge into exactly one polygon with exactly one hole. For an n+ ring the implant test is a band free of pSD, and the ring must lie inside NWell. A p+ ring must not overlap NWell. Contacts must cover the ring's centre line with no gap longer than the contact pitch (0.34 um, Cnt.a plus Cnt.b). Every NMOS gate outside NWell must lie inside the hole of a closed p+ ring, and every PMOS gate inside the hole of a closed n+ ring. It is run as follows.
+
+```
+python3 -m gmcells.verify ring build/gds/pair_p_abba.gds build/json/pair_p_abba.json
+```
+
+Each failure is printed on a line of its own that names the ring, or the unguarded gate by its centre in um.
+
+| Exit code | Output begins with   | Meaning                                                        |
+|-----------|----------------------|----------------------------------------------------------------|
+| 0         | `ring pass`          | every ring is closed and every gate is guarded                 |
+| 1         | `ring open`          | a layer of a ring is not one polygon with one hole             |
+| 1         | `ring contact gap`   | the centre line has a stretch without contacts over the pitch  |
+| 1         | `ring well`          | an n+ ring leaves NWell, or a p+ ring overlaps it              |
+| 1         | `ring overlap`       | two rings touch or overlap                                     |
+| 1         | `ring unguarded`     | a gate lies in no hole of a ring of its type                   |
+| 2         | `ring error`         | a file could not be read or the check could not run            |
+
+The open_ring fault of `signoff/gmcells.toml` applies `tests/faults/open_ring.patch` to a copy, which leaves out the top side of every ring. DRC and signoff's LVS stay clean, and `make verify` must then fail with `ring open`.
 
 ## 4. Requirements
 
