@@ -8,7 +8,7 @@ from gmcells.netlist import Device
 PITCH = 0.6             # track pitch, um
 TRACK_GAP = 0.6         # device edge or gate bar to the first track, um
 UNIT_GAP = 0.42         # Activ space between units, um
-TAP_GAP = 0.6           # end dummy to the side buses, um
+SIDE_GAP = 0.6          # end dummy to the side buses, um
 BAR_NEAR = 0.20         # gate bar edges below the Activ, um
 BAR_FAR = 0.46
 IMPLANT_MARGIN = 0.3    # pSD beyond the pmos row ends, um
@@ -162,7 +162,7 @@ class DiffPair:
 
         # signal tracks and side buses, then the ring around all of it
         self._tracks(top, [item for item in tracks if item[0] != bulk], first, last,
-                     xs[0] - TAP_GAP, xs[-1] + self.unit_width + TAP_GAP)
+                     xs[0] - SIDE_GAP, xs[-1] + self.unit_width + SIDE_GAP)
         box = cell.bbox()
         inner = (box.left / 1000 - guardring.GAP, box.bottom / 1000 - guardring.GAP,
                  box.right / 1000 + guardring.GAP, box.top / 1000 + guardring.GAP)
