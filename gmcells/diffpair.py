@@ -163,11 +163,9 @@ class DiffPair:
         # signal tracks and side buses, then the ring around all of it
         self._tracks(top, [item for item in tracks if item[0] != bulk], first, last,
                      xs[0] - SIDE_GAP, xs[-1] + self.unit_width + SIDE_GAP)
-        box = cell.bbox()
-        inner = (box.left / 1000 - guardring.GAP, box.bottom / 1000 - guardring.GAP,
-                 box.right / 1000 + guardring.GAP, box.top / 1000 + guardring.GAP)
         kind = "ptap1" if self.kind == "nmos" else "ntap1"
-        self.ring = guardring.GuardRing(self.name + ".ring", kind, inner, bulk, label=False)
+        self.ring = guardring.GuardRing(self.name + ".ring", kind, guardring.clear_box(cell),
+                                        bulk, label=False)
         self.ring.draw(layout, cell, top)
         self.devices += self.ring.devices
         self.rings = self.ring.rings

@@ -21,6 +21,20 @@ KINDS = {
 }
 
 
+def clear_box(cell, clear=(0.0, 0.0)):
+    """Box in um that a ring must leave clear around all that the cell holds.
+
+    clear is a smallest size (width, height), centred on the cell's content.
+    """
+    box = cell.bbox()
+    x1, y1 = box.left / 1000 - GAP, box.bottom / 1000 - GAP
+    x2, y2 = box.right / 1000 + GAP, box.top / 1000 + GAP
+    middle_x, middle_y = (x1 + x2) / 2, (y1 + y2) / 2
+    half_x = max(x2 - x1, clear[0]) / 2
+    half_y = max(y2 - y1, clear[1]) / 2
+    return (middle_x - half_x, middle_y - half_y, middle_x + half_x, middle_y + half_y)
+
+
 def _snap(value, up):
     steps = value / STEP
     steps = math.ceil(steps - 1e-6) if up else math.floor(steps + 1e-6)
@@ -93,13 +107,10 @@ class GuardRing:
         return Device(name, devices.TAP_MODELS[self.kind], [self.net, self.body],
                       {"A": self.area(), "P": self.perimeter()}, kind="tap")
 
-    def declaration(self):
-        return {"name": self.name, "type": self.kind, "net": self.net,
-                "outer": list(self.outer), "width": self.width}
-
     @property
     def rings(self):
-        return [self.declaration()]
+        return [{"name": self.name, "type": self.kind, "net": self.net,
+                 "outer": list(self.outer), "width": self.width}]
 
     # -------------------------------------------------------------------------
     # Drawing
@@ -214,15 +225,9 @@ class GuardedDevice:
         top.label("Metal1", gate_net, x, y, size)
 
         # ring around the device, or around the clear box if that is larger
-        box = cell.bbox()
-        x1, y1 = box.left / 1000 - GAP, box.bottom / 1000 - GAP
-        x2, y2 = box.right / 1000 + GAP, box.top / 1000 + GAP
-        middle_x, middle_y = (x1 + x2) / 2, (y1 + y2) / 2
-        half_x = max(x2 - x1, self.clear[0]) / 2
-        half_y = max(y2 - y1, self.clear[1]) / 2
-        inner = (middle_x - half_x, middle_y - half_y, middle_x + half_x, middle_y + half_y)
         kind = "ptap1" if self.kind == "nmos" else "ntap1"
-        self.ring = GuardRing(self.name + ".ring", kind, inner, self.bulk)
+        self.ring = GuardRing(self.name + ".ring", kind, clear_box(cell, self.clear),
+                              self.bulk)
         self.ring.draw(layout, cell, top)
 
         body = KINDS[kind]["body"]

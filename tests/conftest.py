@@ -14,9 +14,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
 
-def make_list(target):
+def make_list(target, folder=ROOT):
     """Words that a print target of the Makefile prints, such as its cell list."""
-    done = subprocess.run(["make", "-s", "--no-print-directory", target], cwd=ROOT,
+    done = subprocess.run(["make", "-s", "--no-print-directory", target], cwd=folder,
                           capture_output=True, text=True, check=True)
     return done.stdout.split()
 

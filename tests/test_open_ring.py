@@ -5,7 +5,7 @@
 import subprocess
 import sys
 
-from conftest import ROOT, patched_copy, signoff_items
+from conftest import ROOT, make_list, patched_copy, signoff_items
 
 PATCH = ROOT / "tests" / "faults" / "open_ring.patch"
 
@@ -17,8 +17,7 @@ def test_patch_says_it_is_a_test_bug():
 
 def test_open_rings_are_clean_and_fail_only_the_ring_check(tmp_path):
     copy = patched_copy(PATCH, tmp_path)
-    cells = subprocess.run(["make", "-s", "--no-print-directory", "print-cells"], cwd=copy,
-                           capture_output=True, text=True, check=True).stdout.split()
+    cells = make_list("print-cells", copy)
 
     # signoff's own DRC and LVS of the patched copy, where taps are wires
     for check, items in signoff_items(copy, ("drc", "lvs")).items():
