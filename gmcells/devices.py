@@ -8,6 +8,7 @@ from gmcells import kit
 
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 TAP_MODELS = {"ptap1": "ptap1", "ntap1": "ntap1"}
+PASSIVE_MODELS = {"rppd": "rppd", "cmim": "cap_cmim"}
 
 _SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -94,11 +95,49 @@ def check_tap(kind, params):
             raise ParameterError("%s: w and l must lie on the %g um grid" % (kind, kit.grid()))
 
 
+def _sizes(kind, params, keys):
+    for key in keys:
+        if key not in params:
+            raise ParameterError("%s: parameter %s missing" % (kind, key))
+    values = [microns(params[key]) for key in keys]
+    for value in values:
+        if not _on_step(value, kit.grid()):
+            raise ParameterError("%s: %s must lie on the %g um grid"
+                                 % (kind, " and ".join(keys), kit.grid()))
+    return values
+
+
+def check_rppd(params):
+    width, body = _sizes("rppd", params, ("w", "l"))
+    if width < microns(kit.rule("rppd_minW")) - 1e-9:
+        raise ParameterError("rppd: w=%s is below %s" % (params["w"], kit.rule("rppd_minW")))
+    if body < microns(kit.rule("rppd_minL")) - 1e-9:
+        raise ParameterError("rppd: l=%s is below %s" % (params["l"], kit.rule("rppd_minL")))
+
+    # a bent body simulates shorter than the kit's deck extracts it
+    if str(params.get("b", "0")).strip() != "0":
+        raise ParameterError("rppd: b=%s, units are drawn straight (b=0)" % params["b"])
+
+
+def check_cmim(params):
+    width, height = _sizes("cmim", params, ("w", "l"))
+    minimum = microns(kit.rule("cmim_minLW"))
+    if min(width, height) < minimum - 1e-9:
+        raise ParameterError("cmim: w and l must be at least %g um" % minimum)
+    if width * height > kit.rule("Mim_g") + 1e-9:
+        raise ParameterError("cmim: w*l=%g um2 is above %g um2" % (width * height,
+                                                                  kit.rule("Mim_g")))
+
+
 def check(kind, params):
     if kind in MOS_MODELS:
         check_mos(kind, params)
     elif kind in TAP_MODELS:
         check_tap(kind, params)
+    elif kind == "rppd":
+        check_rppd(params)
+    elif kind == "cmim":
+        check_cmim(params)
     else:
         raise ParameterError("no checks known for PCell %r" % (kind,))
 

@@ -26,6 +26,12 @@ def spice_line(device):
         return ("X%s %s %s R=%.6g %s" % (device.name, " ".join(device.pins), device.model,
                                          tap_resistance(device),
                                          _params(device.params, ("w", "l")))).rstrip()
+    if device.kind == "res":
+        return "X%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
+                                 _params(device.params, ("w", "l", "b", "m")))
+    if device.kind == "cap":
+        return "X%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
+                                 _params(device.params, ("w", "l", "m")))
     raise ValueError("unknown device kind %r" % device.kind)
 
 
@@ -50,6 +56,27 @@ def tap_resistance(device):
     return 1.0 / (area * 1e-12 / area_term + perimeter * 1e-6 / perimeter_term)
 
 
+def rppd_resistance(w_um, l_um, bends=0, multiplier=1):
+    """Nominal rppd resistance in ohm, heads included, as the kit's symbol gives it."""
+    from gmcells import devices, kit
+
+    sheet = float(kit.rule("rppdG2_rspec"))
+    heads = 2 * float(kit.rule("rppd_rzspec")) * 1e6
+    width = w_um + devices.microns(kit.rule("rppdG2_lwd"))
+    space = devices.microns(kit.rule("rppd_defPS"))
+    kappa = float(kit.rule("rppd_kappa"))
+    body = (bends + 1) * l_um + (2 / kappa * width + space) * bends
+    return (heads / w_um + sheet * body / width) / multiplier
+
+
+def resistance(device):
+    from gmcells import devices
+
+    return rppd_resistance(devices.microns(device.params["w"]),
+                           devices.microns(device.params["l"]),
+                           int(device.params.get("b", 0)), int(device.params.get("m", 1)))
+
+
 def cdl_line(device):
     # the kit's LVS reader takes MOS as M cards and taps as R cards with A and P
     if device.kind == "mos":
@@ -59,6 +86,16 @@ def cdl_line(device):
         area, perimeter = tap_geometry(device)
         return "R%s %s %s A=%.10gp P=%.10gu" % (device.name, " ".join(device.pins),
                                                 device.model, area, perimeter)
+
+    # rppd as the kit's symbols write it, with the body after $SUB
+    if device.kind == "res":
+        first, second, body = device.pins
+        return "R%s %s %s %.6g $SUB=%s $[%s] %s" % (device.name, first, second,
+                                                   resistance(device), body, device.model,
+                                                   _params(device.params, ("w", "l", "b", "m")))
+    if device.kind == "cap":
+        return "C%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
+                                 _params(device.params, ("w", "l", "m")))
     raise ValueError("unknown device kind %r" % device.kind)
 
 

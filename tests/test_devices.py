@@ -59,6 +59,38 @@ def test_substrate_tap_minimum():
 
 
 # -----------------------------------------------------------------------------
+# Passive devices
+# -----------------------------------------------------------------------------
+
+def test_rppd_minimum_and_bends():
+    devices.check("rppd", {"w": "0.5u", "l": "0.5u", "b": "0"})
+    with pytest.raises(devices.ParameterError, match="w=0.49u"):
+        devices.check("rppd", {"w": "0.49u", "l": "2u"})
+    with pytest.raises(devices.ParameterError, match="l=0.495u"):
+        devices.check("rppd", {"w": "0.5u", "l": "0.495u"})
+    with pytest.raises(devices.ParameterError, match="b=1"):
+        devices.check("rppd", {"w": "0.5u", "l": "2u", "b": "1"})
+
+
+def test_cmim_size_limits():
+    devices.check("cmim", {"w": "1.14u", "l": "75u"})
+    with pytest.raises(devices.ParameterError, match="at least"):
+        devices.check("cmim", {"w": "1.135u", "l": "5u"})
+    with pytest.raises(devices.ParameterError, match="above"):
+        devices.check("cmim", {"w": "75u", "l": "75.01u"})
+
+
+@pytest.mark.parametrize("kind, params, message", [
+    ("rppd", {"w": "0.5u"}, "parameter l missing"),
+    ("cmim", {"w": "5 um", "l": "5u"}, "cannot read"),
+    ("cmim", {"w": "5.0005u", "l": "5u"}, "grid"),
+])
+def test_garbled_passive_parameters_fail(kind, params, message):
+    with pytest.raises(devices.ParameterError, match=message):
+        devices.check(kind, params)
+
+
+# -----------------------------------------------------------------------------
 # Kit files
 # -----------------------------------------------------------------------------
 
@@ -109,6 +141,21 @@ def test_tap_lines_against_hand_values():
     assert resistance == pytest.approx(98.98, rel=1e-3)
 
 
+def test_rppd_lines_against_hand_values():
+    device = Device("1", "rppd", ["A", "B", "sub!"], {"w": "0.5u", "l": "2u", "b": "0", "m": "1"},
+                    kind="res")
+    assert netlist.spice_line(device) == "X1 A B sub! rppd w=0.5u l=2u b=0 m=1"
+    # heads 2 x 35 ohm um / 0.5 um = 140 ohm, body 260 ohm x 2 / 0.506 = 1027.67 ohm,
+    # the figure that the kit's PCell writes beside the body
+    assert netlist.cdl_line(device) == "R1 A B 1167.67 $SUB=sub! $[rppd] w=0.5u l=2u b=0 m=1"
+
+
+def test_cap_lines():
+    device = Device("3", "cap_cmim", ["T", "B"], {"w": "5u", "l": "5u", "m": "1"}, kind="cap")
+    assert netlist.spice_line(device) == "X3 T B cap_cmim w=5u l=5u m=1"
+    assert netlist.cdl_line(device) == "C3 T B cap_cmim w=5u l=5u m=1"
+
+
 def test_unknown_device_kind_fails():
     with pytest.raises(ValueError):
-        netlist.cdl_line(Device("1", "cap_cmim", ["A", "B"], {}, kind="cap"))
+        netlist.cdl_line(Device("1", "rhigh", ["A", "B"], {}, kind="rhigh"))
