@@ -79,6 +79,92 @@ def test_device_type(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# rppd units
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order, code", [("DABBAD", 0), ("DABABD", 1)])
+def test_resistor_row(tmp_path, order, code):
+    result = check_centroids(*cases.resistor_row(tmp_path, order))
+    assert result.code == code, result.lines
+    assert result.counts == {"res.A": 2, "res.B": 2}
+    if code:
+        # A at slots 1 and 3, B at 2 and 4, one pitch of 1.4 um apart
+        assert result.lines == ["centroid mismatch: res.A vs res.B: dx = 1400 nm, dy = 0 nm"]
+
+
+@pytest.mark.parametrize("shift, code", [((5, 0), 0), ((10, 0), 1), ((0, -5), 0),
+                                         ((0, -10), 1)])
+def test_resistor_tolerance(tmp_path, shift, code):
+    result = check_centroids(*cases.resistor_row(tmp_path, "ABBA", shift_b=shift))
+    assert result.code == code, result.lines
+
+
+def test_resistors_in_series_are_one_group(tmp_path):
+    result = check_centroids(*cases.resistor_row(tmp_path, "DAABBBBAAD", series=True))
+    assert result.code == 0, result.lines
+    assert result.counts == {"res.A": 4, "res.B": 4}
+
+
+def test_series_resistors_out_of_centroid(tmp_path):
+    # A pairs at slots 0, 1 and 4, 5; B at 2, 3 and 6, 7
+    result = check_centroids(*cases.resistor_row(tmp_path, "AABBAABB", series=True))
+    assert result.lines == ["centroid mismatch: res.A vs res.B: dx = 2800 nm, dy = 0 nm"]
+
+
+def test_resistor_tapped_on_a_third_net_has_no_group(tmp_path):
+    # the first A unit ends on RAX, so its network does not join RA1 and RA2 alone
+    result = check_centroids(*cases.resistor_row(tmp_path, "ABBA", extra_net="RAX"))
+    assert result.counts == {"res.A": 1, "res.B": 2}
+    assert result.code == 1
+
+
+def test_shorted_dummies_join_no_group(tmp_path):
+    result = check_centroids(*cases.resistor_row(tmp_path, "DDABBADD"))
+    assert result.code == 0, result.lines
+    assert result.counts == {"res.A": 2, "res.B": 2}
+
+
+# -----------------------------------------------------------------------------
+# cap_cmim units
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rows, line", [
+    (["AB", "BA"], None),
+    (["AA", "BB"], "centroid mismatch: caps.A vs caps.B: dx = 0 nm, dy = -8000 nm"),
+    (["BB", "AA"], "centroid mismatch: caps.A vs caps.B: dx = 0 nm, dy = 8000 nm"),
+    (["AB", "AB"], "centroid mismatch: caps.A vs caps.B: dx = 8000 nm, dy = 0 nm"),
+])
+def test_capacitor_grid(tmp_path, rows, line):
+    result = check_centroids(*cases.capacitor_grid(tmp_path, rows))
+    assert result.counts == {"caps.A": 2, "caps.B": 2}
+    if line:
+        assert (result.code, result.lines) == (1, [line])
+    else:
+        assert result.code == 0, result.lines
+
+
+def test_capacitor_without_top_via_is_no_member(tmp_path):
+    result = check_centroids(*cases.capacitor_grid(tmp_path, ["AB", "BA"],
+                                                   missing_via=(0, 0)))
+    assert result.counts == {"caps.A": 1, "caps.B": 2}
+    assert result.code == 1
+
+
+@pytest.mark.parametrize("kind, terminals, message", [
+    ("rppd", {"A": "RA1"}, "lacks net names for A and B"),
+    ("cmim", {"T": "CA", "D": "BOT"}, "lacks net names for T and B"),
+    ("rppd", {"A": "RA1", "B": "RA1"}, "has one net on both ends"),
+    ("npn", {"C": "C"}, "has no type nmos, pmos, rppd or cmim"),
+])
+def test_bad_passive_groups(tmp_path, kind, terminals, message):
+    groups = [("res.A", kind, terminals), ("res.B", "rppd", {"A": "RB1", "B": "RB2"})]
+    gds, path = cases.resistor_row(tmp_path, "ABBA", groups=groups)
+    result = check_centroids(gds, path)
+    assert result.code == 2
+    assert message in result.lines[0]
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 

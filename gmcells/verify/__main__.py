@@ -21,7 +21,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gmcells.verify")
     checks = parser.add_subparsers(dest="check", required=True)
 
-    command = checks.add_parser("centroid", help="gate centroids of matched groups")
+    command = checks.add_parser("centroid", help="centroids of matched device groups")
     command.add_argument("gds")
     command.add_argument("groups")
     command.add_argument("--cell")

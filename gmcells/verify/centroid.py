@@ -1,5 +1,5 @@
 # =============================================================================
-# centroid.py : gate centroid check of matched device groups
+# centroid.py : centroid check of matched device groups
 # =============================================================================
 
 import dataclasses
@@ -13,20 +13,38 @@ import klayout.db as db
 # -----------------------------------------------------------------------------
 
 LAYERS = {
-    "ACTIV":   "Activ.drawing",
-    "GATPOLY": "GatPoly.drawing",
-    "CONT":    "Cont.drawing",
-    "METAL1":  "Metal1.drawing",
-    "VIA1":    "Via1.drawing",
-    "METAL2":  "Metal2.drawing",
-    "VIA2":    "Via2.drawing",
-    "METAL3":  "Metal3.drawing",
-    "PSD":     "pSD.drawing",
+    "ACTIV":     "Activ.drawing",
+    "GATPOLY":   "GatPoly.drawing",
+    "CONT":      "Cont.drawing",
+    "METAL1":    "Metal1.drawing",
+    "VIA1":      "Via1.drawing",
+    "METAL2":    "Metal2.drawing",
+    "VIA2":      "Via2.drawing",
+    "METAL3":    "Metal3.drawing",
+    "VIA3":      "Via3.drawing",
+    "METAL4":    "Metal4.drawing",
+    "VIA4":      "Via4.drawing",
+    "METAL5":    "Metal5.drawing",
+    "TOPVIA1":   "TopVia1.drawing",
+    "TOPMETAL1": "TopMetal1.drawing",
+    "PSD":       "pSD.drawing",
+    "POLYRES":   "PolyRes.drawing",
+    "MIM":       "MIM.drawing",
+    "VMIM":      "Vmim.drawing",
 }
+METALS = ("METAL1", "METAL2", "METAL3", "METAL4", "METAL5", "TOPMETAL1")
 LABEL_PURPOSES = ("text", "label")
 
 TOLERANCE_NM = 5.0
-TYPES        = ("nmos", "pmos")
+
+# terminals that name a group of each device type
+TERMINALS = {
+    "nmos": ("G", "D", "S"),
+    "pmos": ("G", "D", "S"),
+    "rppd": ("A", "B"),
+    "cmim": ("T", "B"),
+}
+TYPES = tuple(TERMINALS)
 
 
 class CheckError(Exception):
@@ -64,6 +82,15 @@ def read_json(path, what, keys):
     return data
 
 
+def member_key(kind, nets):
+    """What a device of the group shares with every other member."""
+    if kind in ("nmos", "pmos"):
+        return nets["G"], frozenset((nets["S"], nets["D"]))
+    if kind == "rppd":
+        return (frozenset((nets["A"], nets["B"])),)
+    return nets["T"], nets["B"]
+
+
 def read_groups(path):
     data = read_json(path, "groups", (("cell", str), ("groups", list), ("matched", list)))
 
@@ -75,14 +102,19 @@ def read_groups(path):
             raise CheckError(f"{path} has a group without a name")
         if name in groups:
             raise CheckError(f"{path} declares group {name} twice")
-        if group.get("type") not in TYPES:
-            raise CheckError(f"group {name} has no type nmos or pmos")
+        kind = group.get("type")
+        if kind not in TYPES:
+            raise CheckError(f"group {name} has no type {', '.join(TYPES[:-1])} "
+                             f"or {TYPES[-1]}")
+        pins = TERMINALS[kind]
         if not isinstance(terminals, dict) or not all(
                 isinstance(terminals.get(pin), str) and terminals[pin]
-                for pin in "GDS"):
-            raise CheckError(f"group {name} lacks net names for G, D and S")
-        groups[name] = (group["type"], terminals["G"],
-                        frozenset((terminals["S"], terminals["D"])))
+                for pin in pins):
+            raise CheckError(f"group {name} lacks net names for "
+                             f"{', '.join(pins[:-1])} and {pins[-1]}")
+        if kind in ("rppd", "cmim") and len({terminals[pin] for pin in pins}) == 1:
+            raise CheckError(f"group {name} has one net on both ends")
+        groups[name] = (kind,) + member_key(kind, terminals)
 
     # Groups with equal type and nets would collect the same devices and so
     # always share a centroid. Refuse them rather than pass them.
@@ -167,65 +199,142 @@ def moments(polygon):
 # Device extraction
 # -----------------------------------------------------------------------------
 
+@dataclasses.dataclass
+class Device:
+    kind: str
+    key: tuple          # member_key of the group it can belong to
+    moments: tuple      # twice the area, six times the first moments (dbu)
+    ends: tuple = ()    # rppd only: the nets at both ends, as (id, name)
+
+
 def extract_devices(layout, cell):
     from gmcells import kit
 
     try:
         spec = {key: kit.layer(name) for key, name in LAYERS.items()}
-        labels = {spec[metal]: [kit.layer("%s.%s" % (LAYERS[metal].split(".")[0], purpose))
-                                for purpose in LABEL_PURPOSES]
-                  for metal in ("METAL1", "METAL2", "METAL3")}
+        labels = {metal: [kit.layer("%s.%s" % (LAYERS[metal].split(".")[0], purpose))
+                          for purpose in LABEL_PURPOSES]
+                  for metal in METALS}
     except kit.KitError as error:
         raise CheckError(str(error))
-    ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, PSD = (
-        spec[key] for key in LAYERS)
-    index = {item: layout.layer(*item) for item in
-             [ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, PSD]
-             + [text for texts in labels.values() for text in texts]}
+    index = {key: layout.layer(*item) for key, item in spec.items()}
+    text_index = {item: layout.layer(*item)
+                  for texts in labels.values() for item in texts}
 
-    def flat(spec):
-        return db.Region(db.RecursiveShapeIterator(layout, cell, index[spec]))
+    def flat(key):
+        return db.Region(db.RecursiveShapeIterator(layout, cell, index[key]))
 
     # Connectivity
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layer = {spec: l2n.make_layer(index[spec], f"{spec[0]}/{spec[1]}")
-             for spec in (ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2,
-                          METAL3)}
-    sd = layer[ACTIV] - layer[GATPOLY]
+    layer = {key: l2n.make_layer(index[key], key) for key in LAYERS
+             if key not in ("PSD",)}
+    sd = layer["ACTIV"] - layer["GATPOLY"]
     l2n.register(sd, "sd")
-    stack = [(sd, layer[CONT]), (layer[GATPOLY], layer[CONT]),
-             (layer[CONT], layer[METAL1]), (layer[METAL1], layer[VIA1]),
-             (layer[VIA1], layer[METAL2]), (layer[METAL2], layer[VIA2]),
-             (layer[VIA2], layer[METAL3])]
+
+    # A via inside a MIM lands on the capacitor's top plate, not on Metal5
+    topvia = layer["TOPVIA1"] - layer["MIM"]
+    l2n.register(topvia, "topvia")
+    stack = [(sd, layer["CONT"]), (layer["GATPOLY"], layer["CONT"]),
+             (layer["CONT"], layer["METAL1"]), (layer["METAL1"], layer["VIA1"]),
+             (layer["VIA1"], layer["METAL2"]), (layer["METAL2"], layer["VIA2"]),
+             (layer["VIA2"], layer["METAL3"]), (layer["METAL3"], layer["VIA3"]),
+             (layer["VIA3"], layer["METAL4"]), (layer["METAL4"], layer["VIA4"]),
+             (layer["VIA4"], layer["METAL5"]), (layer["METAL5"], topvia),
+             (topvia, layer["TOPMETAL1"])]
     for lower, upper in stack:
         l2n.connect(lower)
         l2n.connect(upper)
         l2n.connect(lower, upper)
     for metal, texts in labels.items():
         for text in texts:
-            label = l2n.make_text_layer(index[text], f"{text[0]}/{text[1]}")
+            label = l2n.make_text_layer(text_index[text], f"{text[0]}/{text[1]}")
             l2n.connect(layer[metal], label)
     l2n.extract_netlist()
+    dbu = layout.dbu
+
+    def net_of(region, point):
+        return l2n.probe_net(region, point)
 
     def net_name(region, point):
-        net = l2n.probe_net(region, point)
+        net = net_of(region, point)
         return net.name if net is not None and net.name else None
 
-    # Gates and their diffusion sides
-    dbu = layout.dbu
-    gate = flat(ACTIV) & flat(GATPOLY)
-    diffusion = flat(ACTIV) - flat(GATPOLY)
-    psd = flat(PSD)
     devices = []
+
+    # MOS gates and their diffusion sides
+    gate = flat("ACTIV") & flat("GATPOLY")
+    diffusion = flat("ACTIV") - flat("GATPOLY")
+    psd = flat("PSD")
     for kind, gates in (("nmos", gate - psd), ("pmos", gate & psd)):
         for polygon in gates.each_merged():
             single = db.Region(polygon)
             strips = (single.sized(2) - single) & diffusion
             sides = frozenset(net_name(sd, inside_point(strip, dbu))
                               for strip in strips.each_merged())
-            gate_net = net_name(layer[GATPOLY], inside_point(polygon, dbu))
-            devices.append((kind, gate_net, sides) + moments(polygon))
+            gate_net = net_name(layer["GATPOLY"], inside_point(polygon, dbu))
+            devices.append(Device(kind, (gate_net, sides), moments(polygon)))
+
+    # rppd bodies and the poly heads at their ends
+    poly = flat("GATPOLY")
+    for polygon in flat("POLYRES").each_merged():
+        single = db.Region(polygon)
+        ends = set()
+        for head in (single.sized(5) - single) & poly:
+            net = net_of(layer["GATPOLY"], inside_point(head, dbu))
+            if net is not None:
+                ends.add((net.cluster_id, net.name or None))
+        devices.append(Device("rppd", (), moments(polygon), tuple(sorted(ends))))
+
+    # MIM plates: the top through its Vmim vias, the bottom on Metal5
+    vias = flat("VMIM")
+    for polygon in flat("MIM").each_merged():
+        single = db.Region(polygon)
+        top = None
+        for via in (vias & single).each_merged():
+            top = net_name(layer["TOPMETAL1"], inside_point(via, dbu))
+            break
+        bottom = net_name(layer["METAL5"], inside_point(polygon, dbu))
+        devices.append(Device("cmim", (top, bottom), moments(polygon)))
+
+    resistor_keys(devices)
     return devices
+
+
+def resistor_keys(devices):
+    """Keys rppd units by the labelled nets that their series-parallel network joins.
+
+    Units meet through unlabelled nets inside one resistor, so units that share
+    such a net are joined, and each resulting network is keyed by the labelled
+    nets it touches. A unit whose ends are one net is left out of every group.
+    """
+    units = [device for device in devices if device.kind == "rppd"]
+    parent = list(range(len(units)))
+
+    def root(item):
+        while parent[item] != item:
+            parent[item] = parent[parent[item]]
+            item = parent[item]
+        return item
+
+    inner = {}
+    for number, unit in enumerate(units):
+        if len(unit.ends) != 2:
+            continue
+        for net_id, name in unit.ends:
+            if name is None:
+                if net_id in inner:
+                    parent[root(number)] = root(inner[net_id])
+                else:
+                    inner[net_id] = number
+
+    labelled = {}
+    for number, unit in enumerate(units):
+        if len(unit.ends) == 2:
+            names = {name for _, name in unit.ends if name is not None}
+            labelled.setdefault(root(number), set()).update(names)
+    for number, unit in enumerate(units):
+        if len(unit.ends) == 2:
+            unit.key = (frozenset(labelled[root(number)]),)
 
 
 # -----------------------------------------------------------------------------
@@ -246,15 +355,16 @@ def run(gds_path, groups_path, cell):
     nm = layout.dbu * 1000.0
 
     lines, centroids, counts = [], {}, {}
-    for name, (kind, gate_net, sides) in groups.items():
-        members = [d for d in devices if d[:3] == (kind, gate_net, sides)]
+    for name, (kind, *key) in groups.items():
+        members = [device for device in devices
+                   if device.kind == kind and device.key == tuple(key)]
         counts[name] = len(members)
-        area = sum(member[3] for member in members)
+        area = sum(member.moments[0] for member in members)
         if area <= 0:
             lines.append(f"centroid no device: {name}")
             continue
-        x = sum(member[4] for member in members) / (3 * area) * nm
-        y = sum(member[5] for member in members) / (3 * area) * nm
+        x = sum(member.moments[1] for member in members) / (3 * area) * nm
+        y = sum(member.moments[2] for member in members) / (3 * area) * nm
         centroids[name] = (x, y)
 
     for names in matched:

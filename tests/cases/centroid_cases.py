@@ -111,3 +111,111 @@ def row(directory, order, kind="nmos", groups_kind=None):
     gds = write_gds(directory / f"{name}.gds", name, fingers)
     return gds, pair_groups(directory / f"{name}.groups.json", name,
                             kind=groups_kind or kind)
+
+
+# -----------------------------------------------------------------------------
+# rppd units (nm)
+# -----------------------------------------------------------------------------
+
+BODY_WIDTH  = 500
+BODY_LENGTH = 2000
+HEAD        = 430
+UNIT_PITCH  = 1400
+
+
+def head(cell, x, y, net=None):
+    """Poly head of a unit whose end lies at y, with a contact and a pad."""
+    box(cell, (5, 0), x, y, BODY_WIDTH // 2, HEAD // 2)
+    box(cell, (6, 0), x, y, CONT_SIZE // 2, CONT_SIZE // 2)
+    box(cell, (8, 0), x, y, 230, 150)
+    if net:
+        cell.shapes(cell.layout().layer(8, 25)).insert(db.Text(net, x, y))
+
+
+def resistor_unit(cell, x, bottom=None, top=None, shift=(0, 0)):
+    dx, dy = shift
+    x += dx
+    box(cell, (128, 0), x, BODY_LENGTH // 2 + dy, BODY_WIDTH // 2, BODY_LENGTH // 2)
+    head(cell, x, -HEAD // 2 + dy, bottom)
+    head(cell, x, BODY_LENGTH + HEAD // 2 + dy, top)
+
+
+def link(cell, first, second, y):
+    """Unlabelled Metal1 joining the heads of two units at one end."""
+    cell.shapes(cell.layout().layer(8, 0)).insert(
+        db.Box(first * UNIT_PITCH - 230, y - 150, second * UNIT_PITCH + 230, y + 150))
+
+
+def resistor_row(directory, order, series=False, shift_b=(0, 0), extra_net=None,
+                 groups=None, matched=None):
+    """Units in the order given; in series, each resistor's units meet in pairs.
+
+    With series=False every A unit runs from RA1 to RA2 and every B unit from
+    RB1 to RB2. With series=True the units of each letter are joined in
+    series two by two, at their top heads by a Metal1 link that carries no
+    label, so the two units of a pair must be neighbours. extra_net takes the
+    place of RA2 on the first A unit.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("res")
+    top_y = BODY_LENGTH + HEAD // 2
+    seen = {"A": [], "B": [], "D": []}
+    for slot, letter in enumerate(order):
+        seen[letter].append(slot)
+        shift = shift_b if letter == "B" else (0, 0)
+        if letter == "D":
+            resistor_unit(cell, slot * UNIT_PITCH, "VSS", "VSS")
+        elif series:
+            first = len(seen[letter]) % 2 == 1
+            bottom = "R%s%d" % (letter, 1 if first else 2)
+            resistor_unit(cell, slot * UNIT_PITCH, bottom, None, shift)
+            if not first:
+                link(cell, seen[letter][-2], slot, top_y)
+        else:
+            top = extra_net if (letter == "A" and len(seen["A"]) == 1 and extra_net) \
+                else "R%s2" % letter
+            resistor_unit(cell, slot * UNIT_PITCH, "R%s1" % letter, top, shift)
+    gds = directory / "res.gds"
+    layout.write(str(gds))
+    groups = groups or [("res.A", "rppd", {"A": "RA1", "B": "RA2"}),
+                        ("res.B", "rppd", {"A": "RB1", "B": "RB2"})]
+    return gds, write_groups(directory / "res.json", "res", groups,
+                             matched or [["res.A", "res.B"]])
+
+
+# -----------------------------------------------------------------------------
+# cap_cmim units (nm)
+# -----------------------------------------------------------------------------
+
+MIM_SIZE  = 5000
+MIM_PITCH = 8000
+
+
+def capacitor_unit(cell, x, y, top, bottom, via=True):
+    half = MIM_SIZE // 2
+    box(cell, (67, 0), x, y, half + 600, half + 600)
+    box(cell, (36, 0), x, y, half, half)
+    if via:
+        box(cell, (129, 0), x, y, 210, 210)
+    box(cell, (126, 0), x, y, half - 400, half - 400)
+    cell.shapes(cell.layout().layer(126, 25)).insert(db.Text(top, x, y))
+    cell.shapes(cell.layout().layer(67, 25)).insert(db.Text(bottom, x + half + 300, y))
+
+
+def capacitor_grid(directory, rows, missing_via=None):
+    """Units on a grid, rows top first, letters A and B on top nets CA and CB."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("caps")
+    for row_index, row_letters in enumerate(rows):
+        for column, letter in enumerate(row_letters):
+            place = (row_index, column)
+            capacitor_unit(cell, column * MIM_PITCH, -row_index * MIM_PITCH,
+                           "C" + letter, "BOT", via=place != missing_via)
+    gds = directory / "caps.gds"
+    layout.write(str(gds))
+    groups = [("caps.A", "cmim", {"T": "CA", "B": "BOT"}),
+              ("caps.B", "cmim", {"T": "CB", "B": "BOT"})]
+    return gds, write_groups(directory / "caps.json", "caps", groups,
+                             [["caps.A", "caps.B"]])

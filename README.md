@@ -65,13 +65,21 @@ Extraction can see neither whether two devices share a centroid nor whether a ri
 
 ### 3.1 Centroid check
 
-The centroid check compares the gate centroids of matched groups. It is run as follows.
+The centroid check compares the area-weighted centroids of matched groups. A group is declared in the cell's JSON by its device type and terminal nets, and it holds every device of the written GDS that the check finds on those nets, as the table shows.
+
+| Type           | Terminals | Shape weighed            | Members                                                                                  |
+|----------------|-----------|--------------------------|------------------------------------------------------------------------------------------|
+| `nmos`, `pmos` | G, D, S   | gate (Activ and GatPoly) | gates on net G whose two sides are on D and S, in either order                           |
+| `rppd`         | A, B      | body (PolyRes)           | units of the series and parallel network that joins A and B through unlabelled nets only |
+| `cmim`         | T, B      | MIM                      | units whose top plate (through Vmim) is on T and bottom plate (Metal5) on B              |
+
+A unit whose network touches a third labelled net belongs to no resistor group, and neither does a unit with both ends on one net, such as a dummy. The check is run as follows.
 
 ```
 python3 -m gmcells.verify centroid build/gds/pair_n_abba.gds build/json/pair_n_abba.json
 ```
 
-A matched set passes when the gate centroids of its groups agree within 5 nm in x and in y. The exit code carries the result, as the table shows.
+A matched set passes when the centroids of its groups agree within 5 nm in x and in y. The exit code carries the result, as the table shows.
 
 | Exit code | Output begins with                          | Meaning                                             |
 |-----------|---------------------------------------------|-----------------------------------------------------|
