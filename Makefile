@@ -7,10 +7,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON       ?= python3
 export PDK_ROOT KLAYOUT_PATH
 
-MATCHED := pair_n_abba pair_n_cross pair_n_short pair_p_abba
-RINGS   := ring_p_small ring_p_large ring_n_small ring_n_large
-CELLS   := $(MATCHED) $(RINGS)
-LIBRARY := $(wildcard gmcells/*.py)
+MATCHED   := pair_n_abba pair_n_cross pair_n_short pair_p_abba
+RINGS     := ring_p_small ring_p_large ring_n_small ring_n_large
+RESISTORS := res_series2 res_series4 res_parallel2
+CELLS     := $(MATCHED) $(RINGS) $(RESISTORS)
+LIBRARY   := $(wildcard gmcells/*.py)
 
 # -----------------------------------------------------------------------------
 # Layouts and views

@@ -1,0 +1,11 @@
+# =============================================================================
+# res_series4.py : rppd array test cell, four units in series
+# =============================================================================
+
+from gmcells.build import write_cell
+from gmcells.resarray import ResistorArray
+
+nets = {"A": ("RA1", "RA2"), "B": ("RB1", "RB2")}
+array = ResistorArray("res_series4", w=2.0, l=4.0, pattern="ABBAABBA", nets=nets, bulk="VSS",
+                      connection="series")
+write_cell(array, out, "rppd W 2 L 4, ABBAABBA, four units in series")
