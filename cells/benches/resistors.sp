@@ -2,7 +2,8 @@
 
 * Both resistors of a cell are driven from the same two nodes, so that they
 * see the same voltages to the substrate and the ratio holds no bias term.
-* The tolerances are tightened because the errors sought are near 1e-5.
+* Tolerances are tightened so that the solver's own error stays far below
+* the ratio errors of the series cells, which are near 1e-6 %.
 
 .options reltol=1e-9 abstol=1e-18 vntol=1e-12
 .param vdrop = 0.1

@@ -4,30 +4,37 @@ gmcells is a Python library of matched layout primitives for the IHP SG13G2 proc
 
 ## 1. Primitives
 
-The library is planned around five primitives, listed below. The differential pair and the guard ring are available in this release.
+The library is planned around five primitives, listed below. The differential pair, the resistor array and the guard ring are available in this release.
 
-| Primitive                                      | Class       | Status        |
-|------------------------------------------------|-------------|---------------|
-| Common-centroid differential pair, end dummies | `DiffPair`  | available     |
-| Ratioed current mirror                         |             | not available |
-| Interdigitated rppd unit-resistor array        |             | not available |
-| cap_cmim unit-capacitor array                  |             | not available |
-| Guard ring with substrate ties                 | `GuardRing` | available     |
+| Primitive                                      | Class           | Status        |
+|------------------------------------------------|-----------------|---------------|
+| Common-centroid differential pair, end dummies | `DiffPair`      | available     |
+| Ratioed current mirror                         |                 | not available |
+| Interdigitated rppd unit-resistor array        | `ResistorArray` | available     |
+| cap_cmim unit-capacitor array                  |                 | not available |
+| Guard ring with substrate ties                 | `GuardRing`     | available     |
 
 `DiffPair` places two devices (A and B) in one row, or in two rows as a cross, from a pattern such as `ABBA` or `ABBA` over `BAAB`. Each letter is one unit of an even number of gates (two unless the cell says otherwise), so that its drain lies inside and the unit is symmetric. A dummy unit tied to the bulk is placed at each end of a row. The pair is drawn inside a guard ring of its own, whose Metal1 carries the bulk net. The dummies and the bulk tracks between and around the gate and drain tracks are tied to the ring's sides.
+
+`ResistorArray` places rppd units of one width and length in a row from a pattern such as `ABBA` or `ABBAABBA`, in which each letter is one unit of a resistor. Every unit is drawn by the kit's PCell without bends. The units of a resistor are joined in series, in row order, or in parallel. A dummy unit with both ends tied to the ring is placed at each end of the row. Unit ends are joined on Metal2 tracks above and below the row, which Metal1 stubs and Via1 arrays reach from the unit pads. Each resistor has one track row on each side, and the resistor whose bottom row lies next to the units has its top row farthest from them. Every resistor therefore has the same stub length, the same number of contacts and vias and the same length of track. The ports of series resistors sit over the end dummies, and those of parallel resistors in the middle of the row. The array is drawn inside one p+ ring, whose net is the substrate terminal of every unit. The kit's KLayout LVS deck keeps the shorted dummies and compares them, while signoff's LVS drops them, so the CDL view lists every dummy.
+
+Magic's resistance extraction places the contacts of each rppd head between the pad and the device, at 15 ohm a contact cut (2.5 ohm a head for a unit 2 um wide, 15 ohm for 0.5 um). The kit's model takes most of this off the head resistance when it is called with postsim=1, as the extracted netlist does. Parallel units are fed from the middle of their tracks, so a unit far from the middle sees more track than a near one, and the common centroid does not cancel this. In `res_parallel2` resistor A extracts 0.32 ohm above B (0.13 % at the ff corner of `signoff run signoff/gmcells.toml`), while the series cells agree within 1e-6 %.
 
 `GuardRing` draws a closed ring around a clear box: p+ Activ in the substrate (`ptap1`) around NMOS devices, or n+ Activ in NWell (`ntap1`) around PMOS devices. Metal1 covers the whole ring, and contacts sit on its centre line at the contact pitch (0.34 um), with one on every corner. The box is grown until each side of the centre line is a whole number of pitches. The ring carries the kit's marker for a tap (a Substrate shape with the text `sub!`, or the NWell with the text `well`), so that the kit's KLayout LVS deck extracts the whole ring as one tap device. The netlists write that device with the ring's own area and perimeter, and the MOS bulks inside sit on its substrate or well net. Rings must neither touch nor overlap, because the deck extracts two such rings as one tap whose area and perimeter differ from those of the two rings.
 
 ## 2. Test cells
 
-Every primitive is drawn at several sizes as test cells of its own. The test cells of this release are given in the following table, with W per gate finger. `pair_n_short` has units of four gates, the others units of two.
+Every primitive is drawn at several sizes as test cells of its own. The test cells of this release are given in the following table, with W per gate finger or per rppd unit. `pair_n_short` has units of four gates, the others units of two. The resistor arrays use the rppd unit of the sizing study.
 
-| Cell           | Device       | Pattern        | W (um) | L (um) | Bulk |
-|----------------|--------------|----------------|--------|--------|------|
-| `pair_n_abba`  | sg13_lv_nmos | ABBA           | 1.0    | 0.5    | VSS  |
-| `pair_n_cross` | sg13_lv_nmos | ABBA over BAAB | 1.0    | 0.5    | VSS  |
-| `pair_n_short` | sg13_lv_nmos | ABBAABBA       | 0.5    | 0.13   | VSS  |
-| `pair_p_abba`  | sg13_lv_pmos | ABBA           | 2.0    | 0.5    | VDD  |
+| Cell            | Device       | Pattern                   | W (um) | L (um) | Bulk |
+|-----------------|--------------|---------------------------|--------|--------|------|
+| `pair_n_abba`   | sg13_lv_nmos | ABBA                      | 1.0    | 0.5    | VSS  |
+| `pair_n_cross`  | sg13_lv_nmos | ABBA over BAAB            | 1.0    | 0.5    | VSS  |
+| `pair_n_short`  | sg13_lv_nmos | ABBAABBA                  | 0.5    | 0.13   | VSS  |
+| `pair_p_abba`   | sg13_lv_pmos | ABBA                      | 2.0    | 0.5    | VDD  |
+| `res_series2`   | rppd         | ABBA, units in series     | 2.0    | 4.0    | VSS  |
+| `res_series4`   | rppd         | ABBAABBA, units in series | 2.0    | 4.0    | VSS  |
+| `res_parallel2` | rppd         | ABBA, units in parallel   | 2.0    | 4.0    | VSS  |
 
 The ring test cells each hold one device with its own pins inside a ring, at two sizes of ring for each type.
 
@@ -38,17 +45,19 @@ The ring test cells each hold one device with its own pins inside a ring, at two
 | `ring_n_small` | n+ in NWell, `ntap1` | sg13_lv_pmos, W 2, L 0.5 | the device and 0.6 um     |
 | `ring_n_large` | n+ in NWell, `ntap1` | sg13_lv_pmos, W 2, L 0.5 | 20 um by 8 um             |
 
-The pair test cells share the ports below. The ring test cells have `D`, `G` and `S` of their device, and `VSS` or `VDD` on the ring.
+The pair and resistor test cells have the ports below. The ring test cells have `D`, `G` and `S` of their device, and `VSS` or `VDD` on the ring.
 
-| Port   | Connects                |
-|--------|-------------------------|
-| `INP`  | gate of A               |
-| `INN`  | gate of B               |
-| `OUTN` | drain of A              |
-| `OUTP` | drain of B              |
-| `TAIL` | sources of A and B      |
-| `VSS`  | bulk and dummies (NMOS) |
-| `VDD`  | bulk and dummies (PMOS) |
+| Port         | Connects                      |
+|--------------|-------------------------------|
+| `INP`        | gate of A                     |
+| `INN`        | gate of B                     |
+| `OUTN`       | drain of A                    |
+| `OUTP`       | drain of B                    |
+| `TAIL`       | sources of A and B            |
+| `RA1`, `RA2` | ends of resistor A            |
+| `RB1`, `RB2` | ends of resistor B            |
+| `VSS`        | bulk and dummies (NMOS, rppd) |
+| `VDD`        | bulk and dummies (PMOS)       |
 
 Each cell script in `cells/` is run by `klayout -zz -r` and writes the files listed here, with `CELL` standing for the cell name.
 
