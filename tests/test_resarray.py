@@ -80,6 +80,15 @@ def test_series_chain_by_hand():
     assert (tracks["A_1"].row, tracks["B_1"].row) == (1, 0)
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_resistors_share_a_centroid(cell):
+    plan = array(pattern=CELLS[cell][0], connection=CELLS[cell][1])
+    slots = {letter: [slot for slot, item in enumerate(plan.row) if item == letter]
+             for letter in "AB"}
+    assert sum(slots["A"]) / len(slots["A"]) == sum(slots["B"]) / len(slots["B"])
+    assert plan.row[0] == plan.row[-1] == "D"
+
+
 def test_parallel_ports_sit_in_the_middle():
     plan = array(connection="parallel")
     for track in plan.tracks:
