@@ -9,7 +9,9 @@ export PDK_ROOT KLAYOUT_PATH
 
 MATCHED := pair_n_abba pair_n_cross pair_n_short pair_p_abba
 RINGS   := ring_p_small ring_p_large ring_n_small ring_n_large
-CELLS   := $(MATCHED) $(RINGS)
+MIRRORS := mirror_n_1to4 mirror_p_1to4 mirror_p_trim mirror_n_switch
+CELLS   := $(MATCHED) $(RINGS) $(MIRRORS)
+MATCHED += $(MIRRORS)
 LIBRARY := $(wildcard gmcells/*.py)
 
 # -----------------------------------------------------------------------------
