@@ -56,11 +56,15 @@ class Mirror(UnitRow):
     have a gate of its own, for a switch or a single device in the row.
     """
 
-    def __init__(self, name, kind, w, l, row, nets, bulk, fingers=2, reference=REFERENCE):
+    def __init__(self, name, kind, w, l, row, nets, bulk, fingers=2, reference=REFERENCE,
+                 source_tracks=1):
         if kind not in devices.MOS_MODELS:
             raise devices.ParameterError("kind %r is not nmos or pmos" % (kind,))
         if fingers < 2 or fingers % 2:
             raise devices.ParameterError("fingers=%r must be even" % (fingers,))
+        if not isinstance(source_tracks, int) or source_tracks < 1:
+            raise devices.ParameterError("source_tracks=%r must be a whole number of one or more"
+                                         % (source_tracks,))
         if not isinstance(row, str) or not row:
             raise devices.ParameterError("row must be a pattern of one or more letters")
         if set(row) - set(nets):
@@ -104,6 +108,7 @@ class Mirror(UnitRow):
         self.bulk = bulk
         self.fingers = fingers
         self.reference = reference
+        self.source_tracks = source_tracks
         self.letters = [reference] + [letter for letter in nets if letter != reference]
         self.own = own[0] if own else None
         self.devices = []
@@ -135,7 +140,7 @@ class Mirror(UnitRow):
         gate = nets[self.reference]["g"]
 
         # source and drain tracks above the row, gate tracks below a bulk shield
-        stack = [source]
+        stack = [source] * self.source_tracks
         for letter in self.letters:
             if nets[letter]["d"] not in stack:
                 stack.append(nets[letter]["d"])
@@ -171,6 +176,12 @@ class Mirror(UnitRow):
         tracks += [(bulk, min(levels) - PITCH), (bulk, max(levels) + PITCH)]
 
         self._implant(top, [("up", 0.0)], xs, finger)
+
+        # several source tracks merge into one wide band, which lowers the drop
+        # that the legs far from the port see against the reference
+        if self.source_tracks > 1:
+            top.box("Metal2.drawing", first - route.PAD / 2, drain_y[0] - route.TRACK / 2,
+                    last + route.PAD / 2, drain_y[self.source_tracks - 1] + route.TRACK / 2)
 
         # a net on both sides of the row, such as the diode's, meets on Metal3 left of the row
         left_edge = xs[0] - SIDE_GAP
