@@ -32,12 +32,15 @@ def interleave(counts, reference=REFERENCE):
 
     halves = {letter: count // 2 for letter, count in counts.items()}
     legs = {letter: half for letter, half in halves.items() if letter != reference and half}
+    order = sorted(legs, key=lambda name: (-legs[name], name))
     total = sum(legs.values())
     placed = dict.fromkeys(legs, 0)
     side = []
     for index in range(total):
-        # the leg furthest behind its even share of the places so far
-        letter = max(legs, key=lambda name: legs[name] * (index + 1) / total - placed[name])
+        # the leg furthest behind its even share of the places so far, the
+        # larger leg first on a tie, so that the order of counts does not matter
+        behind = {name: legs[name] * (index + 1) - placed[name] * total for name in order}
+        letter = max(order, key=lambda name: behind[name])
         placed[letter] += 1
         side.append(letter)
     side += [reference] * halves[reference]
