@@ -41,12 +41,26 @@ def views(plant=None):
     return text
 
 
-def deck(plant=None, cells=True):
+# process, supply and temperature of the specification's corners
+CORNERS = {"tt": ("mos_tt", "res_typ", 1.2, 27),
+           "ff": ("mos_ff", "res_bcs", 1.32, -20),
+           "ss": ("mos_ss", "res_wcs", 1.08, 100)}
+
+# VDS - VDSsat of a reference unit of each 1:4 cell, read after the op
+MARGINS = ["let margin_n = v(nin) - @n.xna.x4.nsg13_lv_nmos[vdss]",
+           "let margin_p = v(sup) - v(pin) - @n.xpa.x4.nsg13_lv_pmos[vdss]",
+           "print margin_n margin_p"]
+
+
+def deck(plant=None, cells=True, corner="tt"):
+    mos, resistors, vdd, temperature = CORNERS[corner]
     lines = BENCH.read_text().splitlines()
-    parts = [lines[0], ".param vdd = 1.2", spice.models()]
+    parts = [lines[0], ".param vdd = %g" % vdd, ".options temp=%g" % temperature,
+             spice.models(mos, resistors)]
     if cells:
         parts.append(views(plant))
-    return "\n".join(parts + lines[1:]) + "\n"
+    body = "\n".join(lines[1:]).replace("\nop\n", "\n".join(["\nop"] + MARGINS + [""]))
+    return "\n".join(parts + [body]) + "\n"
 
 
 def read(output):
@@ -65,6 +79,7 @@ def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mirror_bench")
     decks = {"base": deck()}
     decks.update({name: deck(plant) for name, plant in PLANTS.items()})
+    decks.update({corner: deck(corner=corner) for corner in ("ff", "ss")})
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         jobs = {name: pool.submit(spice.run, text, str(folder / name))
                 for name, text in decks.items()}
@@ -82,13 +97,21 @@ def errors(runs, name):
 
 def test_bench_prints_one_figure_per_1to4_cell(runs):
     figures, legs = runs["base"]
-    assert [name for name, _ in figures] == [FIGURE, FIGURE]
+    assert [name for name, _ in figures] == ["margin_n", "margin_p", FIGURE, FIGURE]
 
     # the schematic views have no wiring, and what is left is the gate
     # current of the units, which the reference supplies
     for value in errors(runs, "base") + legs:
         assert -1e-2 < value <= 0
     assert len(legs) == 4
+
+
+@pytest.mark.parametrize("corner", ["base", "ff", "ss"])
+def test_input_currents_keep_the_diodes_saturated(runs, corner):
+    figures = dict(runs[corner][0][:2])
+    assert figures["margin_n"] > 0.25
+    assert figures["margin_p"] > 0.25
+    assert figures["margin_n"] < 0.45 and figures["margin_p"] < 0.45
 
 
 @pytest.mark.parametrize("name, index, expected", [("n_up", 0, 1.0), ("n_down", 0, -1.0),

@@ -4,17 +4,19 @@ gmcells is a Python library of matched layout primitives for the IHP SG13G2 proc
 
 ## 1. Primitives
 
-The library is planned around five primitives, listed below. The differential pair and the guard ring are available in this release.
+The library is planned around five primitives, listed below. The differential pair, the current mirror and the guard ring are available in this release.
 
 | Primitive                                      | Class       | Status        |
 |------------------------------------------------|-------------|---------------|
 | Common-centroid differential pair, end dummies | `DiffPair`  | available     |
-| Ratioed current mirror                         |             | not available |
+| Ratioed current mirror                         | `Mirror`    | available     |
 | Interdigitated rppd unit-resistor array        |             | not available |
 | cap_cmim unit-capacitor array                  |             | not available |
 | Guard ring with substrate ties                 | `GuardRing` | available     |
 
 `DiffPair` places two devices (A and B) in one row, or in two rows as a cross, from a pattern such as `ABBA` or `ABBA` over `BAAB`. Each letter is one unit of an even number of gates (two unless the cell says otherwise), so that its drain lies inside and the unit is symmetric. A dummy unit tied to the bulk is placed at each end of a row. The pair is drawn inside a guard ring of its own, whose Metal1 carries the bulk net. The dummies and the bulk tracks between and around the gate and drain tracks are tied to the ring's sides.
+
+`Mirror` places a diode reference and legs of integer ratios to it (such as 1:4 or 1:1:2:4:8) in one row of the pair's units, with a dummy unit at each end. `interleave` builds the row from the number of units of each leg and mirrors it about its centre, with the reference next to the centre, so that every leg shares the reference's centroid. Only one leg can have an odd number of units, because one unit of it takes the centre, so a mirror with two legs of one unit is drawn with two units a step. Every leg shares the reference's source, which runs on a Metal2 band next to the row, and each leg has a drain track of its own beyond it. The band can be made of several merged tracks, which lowers the drop that the legs far from the port see against the reference. One leg may have a gate of its own, for a switch or a single device in the row, and it is left out of the matched set. The diode's gate track below the row meets its drain track on Metal3 left of the row. Where the source is the bulk net, the band is tied to the ring's sides and carries the port's label.
 
 `GuardRing` draws a closed ring around a clear box: p+ Activ in the substrate (`ptap1`) around NMOS devices, or n+ Activ in NWell (`ntap1`) around PMOS devices. Metal1 covers the whole ring, and contacts sit on its centre line at the contact pitch (0.34 um), with one on every corner. The box is grown until each side of the centre line is a whole number of pitches. The ring carries the kit's marker for a tap (a Substrate shape with the text `sub!`, or the NWell with the text `well`), so that the kit's KLayout LVS deck extracts the whole ring as one tap device. The netlists write that device with the ring's own area and perimeter, and the MOS bulks inside sit on its substrate or well net. Rings must neither touch nor overlap, because the deck extracts two such rings as one tap whose area and perimeter differ from those of the two rings.
 
@@ -28,6 +30,15 @@ Every primitive is drawn at several sizes as test cells of its own. The test cel
 | `pair_n_cross` | sg13_lv_nmos | ABBA over BAAB | 1.0    | 0.5    | VSS  |
 | `pair_n_short` | sg13_lv_nmos | ABBAABBA       | 0.5    | 0.13   | VSS  |
 | `pair_p_abba`  | sg13_lv_pmos | ABBA           | 2.0    | 0.5    | VDD  |
+
+The mirror test cells follow, with the same columns. `mirror_p_trim` has two units a ratio step and a source band of three tracks, and `mirror_n_switch` has units of four gates.
+
+| Cell              | Device       | Pattern                            | W (um) | L (um) | Bulk |
+|-------------------|--------------|------------------------------------|--------|--------|------|
+| `mirror_n_1to4`   | sg13_lv_nmos | AARAA                              | 0.8    | 0.5    | VSS  |
+| `mirror_p_1to4`   | sg13_lv_pmos | AARAA                              | 2.0    | 1.0    | VDD  |
+| `mirror_p_trim`   | sg13_lv_pmos | ECEBECEAECEBECERRECEBECEAECEBECE   | 2.0    | 1.0    | VDD  |
+| `mirror_n_switch` | sg13_lv_nmos | ARAS                               | 0.5    | 0.13   | VSS  |
 
 The ring test cells each hold one device with its own pins inside a ring, at two sizes of ring for each type.
 
@@ -49,6 +60,16 @@ The pair test cells share the ports below. The ring test cells have `D`, `G` and
 | `TAIL` | sources of A and B      |
 | `VSS`  | bulk and dummies (NMOS) |
 | `VDD`  | bulk and dummies (PMOS) |
+
+The mirror test cells have the ports below. Their source rail is also the bulk.
+
+| Port             | Connects                                                     |
+|------------------|--------------------------------------------------------------|
+| `IN`             | drain and gate of the reference R, and the drain of switch S |
+| `OUT`            | drain of leg A (1:4 and 1:2)                                 |
+| `OUT1` to `OUT8` | drains of legs A, B, C and E of 1, 2, 4 and 8 ratio steps    |
+| `PD`             | gate of switch S (`mirror_n_switch`)                         |
+| `VSS`, `VDD`     | sources, bulk and dummies                                    |
 
 Each cell script in `cells/` is run by `klayout -zz -r` and writes the files listed here, with `CELL` standing for the cell name.
 
