@@ -3,12 +3,12 @@
 * Each input takes a fixed current, and each output is held by an ideal
 * source at its own input's voltage, so that every leg sees the diode's VDS.
 * The currents give each unit the current density of the bias core of the
-* best candidate of the sizing study (section 1), which at tt, 27 C, 1.2 V
-* carries 22 uA in a core diode of W 0.805 um, L 0.5 um and 2.2 uA in a PMOS
-* unit of W 2 um, L 1 um. The VDS of each diode then exceeds its VDSsat by
-* 0.29 V or more at every corner, and at 1.08 V each input leaves at least
-* 0.44 V for the source that feeds it. The trim mirror's legs are printed
-* for reference.
+* best candidate of "gmr_amp: sizing study" (section 1). That core, run from
+* gmcells.sizing.circuit at tt, 27 C and 1.2 V, carries 22 uA in a diode of
+* W 0.805 um, L 0.5 um and 2.2 uA in a PMOS unit of W 2 um, L 1 um. The VDS
+* of each diode then exceeds its VDSsat by 0.29 V or more at every corner,
+* and at 1.08 V each input leaves at least 0.44 V for the source that feeds
+* it. The trim mirror's legs are printed for reference.
 
 .param iin_n = 40u
 .param iin_p = 4u
