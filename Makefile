@@ -7,10 +7,12 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON       ?= python3
 export PDK_ROOT KLAYOUT_PATH
 
-MATCHED   := pair_n_abba pair_n_cross pair_n_short pair_p_abba
+PAIRS     := pair_n_abba pair_n_cross pair_n_short pair_p_abba
 RINGS     := ring_p_small ring_p_large ring_n_small ring_n_large
+MIRRORS   := mirror_n_1to4 mirror_p_1to4 mirror_p_trim mirror_n_switch
 RESISTORS := res_series2 res_series4 res_parallel2
-CELLS     := $(MATCHED) $(RINGS) $(RESISTORS)
+CELLS     := $(PAIRS) $(RINGS) $(MIRRORS) $(RESISTORS)
+MATCHED   := $(PAIRS) $(MIRRORS) $(RESISTORS)
 LIBRARY   := $(wildcard gmcells/*.py)
 
 # -----------------------------------------------------------------------------
