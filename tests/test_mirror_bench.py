@@ -143,9 +143,7 @@ def test_missing_cell_fails(tmp_path):
 @pytest.mark.parametrize("line", [
     "ratio_error_pct = nan",
     "ratio_error_pct = 0.1%",
-    pytest.param("ratio_error_pct = ", marks=pytest.mark.xfail(
-        strict=True, reason="spice.figures skips a figure line with no value, so only "
-        "the count of figures catches it")),
+    "ratio_error_pct = ",
 ])
 def test_garbled_figure_fails(line):
     with pytest.raises(spice.SimulationError):

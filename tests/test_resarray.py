@@ -9,6 +9,7 @@ import pytest
 from conftest import make_list
 from gmcells import devices, klayout_lvs
 from gmcells.resarray import ResistorArray
+from gmcells.verify import check_centroids
 
 NETS = {"A": ("RA1", "RA2"), "B": ("RB1", "RB2")}
 CELLS = {"res_series2":   ("ABBA", "series"),
@@ -101,9 +102,18 @@ def test_parallel_ports_sit_in_the_middle():
 # Built cells
 # -----------------------------------------------------------------------------
 
-def test_every_array_is_built():
+def test_every_array_is_built_and_matched():
     assert set(CELLS) <= set(make_list("print-cells"))
-    assert not set(CELLS) & set(make_list("print-matched"))
+    assert set(CELLS) <= set(make_list("print-matched"))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_centroid_check_finds_every_unit(built, cell):
+    # the dummies join no group, so each resistor holds its own units only
+    pattern, _ = CELLS[cell]
+    result = check_centroids(str(built("gds", cell)), str(built("json", cell)))
+    assert result.code == 0, result.lines
+    assert result.counts == {cell + ".A": pattern.count("A"), cell + ".B": pattern.count("B")}
 
 
 @pytest.mark.parametrize("cell", CELLS)
