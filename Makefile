@@ -9,7 +9,8 @@ export PDK_ROOT KLAYOUT_PATH
 
 MATCHED := pair_n_abba pair_n_cross pair_n_short pair_p_abba
 RINGS   := ring_p_small ring_p_large ring_n_small ring_n_large
-CELLS   := $(MATCHED) $(RINGS)
+CAPS    := cap_2x2 cap_4x4
+CELLS   := $(MATCHED) $(RINGS) $(CAPS)
 LIBRARY := $(wildcard gmcells/*.py)
 
 # -----------------------------------------------------------------------------
