@@ -25,10 +25,10 @@ def _up(value):
 class CapacitorArray:
     """Equal square cap_cmim units in a core pattern, inside a ring of dummy units.
 
-    rows holds the core pattern top row first, such as ["AB", "BA"]; each letter
-    is one unit of size x size um. nets maps A (and B) to the net of its top
-    plates. Every core unit has its bottom plate on `bottom`. The dummy units
-    have both plates on `ground`, the net of the guard ring around the array.
+    rows holds the core pattern top row first, such as ["AB", "BA"], and each
+    letter is one unit of size x size um. nets maps A (and B) to the net of its
+    top plates. Every core unit has its bottom plate on `bottom`. The dummy
+    units have both plates on `ground`, the net of the guard ring around them.
 
     A taps its top plate to the right and B to the left, so that a pattern which
     swaps A and B under a mirror about the vertical axis gives both capacitors
@@ -142,8 +142,8 @@ class CapacitorArray:
         slots = [(row, column) for row in range(height, -2, -1)
                  for column in range(-1, width + 1)]
 
-        self.devices = []
-        dummies = []
+        # core units first in the views, then the dummies
+        plates = []
         for row, column in slots:
             x, y = self.origin(row, column)
             top.place(unit, x, y)
@@ -151,16 +151,12 @@ class CapacitorArray:
             if letter:
                 self._tap(top, letter, row, column)
                 route.via4(top, x + size / 2, y + size / 2)
-                self.devices.append(Device("%d" % (len(self.devices) + 1), "cap_cmim",
-                                           [self.nets[letter], self.bottom], dict(self.params),
-                                           kind="cap"))
+                plates.append((0, [self.nets[letter], self.bottom]))
             else:
                 self._dummy(top, row, column, height, width)
-                dummies.append((row, column))
-        for _ in dummies:
-            self.devices.append(Device("%d" % (len(self.devices) + 1), "cap_cmim",
-                                       [self.ground, self.ground], dict(self.params),
-                                       kind="cap"))
+                plates.append((1, [self.ground, self.ground]))
+        self.devices = [Device("%d" % (index + 1), "cap_cmim", pins, dict(self.params), kind="cap")
+                        for index, (_, pins) in enumerate(sorted(plates, key=lambda item: item[0]))]
 
         self._buses(top, core, letters, height, width)
 

@@ -4,17 +4,21 @@ gmcells is a Python library of matched layout primitives for the IHP SG13G2 proc
 
 ## 1. Primitives
 
-The library is planned around five primitives, listed below. The differential pair and the guard ring are available in this release.
+The library is planned around five primitives, listed below. The differential pair, the capacitor array and the guard ring are available in this release.
 
-| Primitive                                      | Class       | Status        |
-|------------------------------------------------|-------------|---------------|
-| Common-centroid differential pair, end dummies | `DiffPair`  | available     |
-| Ratioed current mirror                         |             | not available |
-| Interdigitated rppd unit-resistor array        |             | not available |
-| cap_cmim unit-capacitor array                  |             | not available |
-| Guard ring with substrate ties                 | `GuardRing` | available     |
+| Primitive                                      | Class            | Status        |
+|------------------------------------------------|------------------|---------------|
+| Common-centroid differential pair, end dummies | `DiffPair`       | available     |
+| Ratioed current mirror                         |                  | not available |
+| Interdigitated rppd unit-resistor array        |                  | not available |
+| cap_cmim unit-capacitor array                  | `CapacitorArray` | available     |
+| Guard ring with substrate ties                 | `GuardRing`      | available     |
 
 `DiffPair` places two devices (A and B) in one row, or in two rows as a cross, from a pattern such as `ABBA` or `ABBA` over `BAAB`. Each letter is one unit of an even number of gates (two unless the cell says otherwise), so that its drain lies inside and the unit is symmetric. A dummy unit tied to the bulk is placed at each end of a row. The pair is drawn inside a guard ring of its own, whose Metal1 carries the bulk net. The dummies and the bulk tracks between and around the gate and drain tracks are tied to the ring's sides.
+
+`CapacitorArray` places equal square cap_cmim units (5 um by 5 um unless the cell says otherwise) from a pattern such as `AB` over `BA`, in which the units of each capacitor must have their centroid at the centre of the array. A ring of dummy units surrounds the pattern. A and B have top plate nets of their own and share one bottom plate net. Each top plate leaves through a TopMetal1 tab at one end of the plate, A to the right and B to the left, and a TopVia1 onto a Metal5 strap, which drops through Via4 onto a Metal4 track beside its column. Every track runs the whole height of the array down to the lowest Metal3 bus under the bottom row of dummies, and each top plate bus lies between two bottom plate buses. A pattern that swaps A and B under a mirror about the vertical axis, as both test cells do, therefore gives the two capacitors mirror images of one another's wiring. A Metal4 strap under each column joins the bottom plates to their buses. The dummies have both plates on the guard ring's net, and their Metal5 forms one frame that is stacked down to the ring's left and right sides. Because TopMetal1 needs 1.64 um of width and of space (TM1.a, TM1.b), a 5 um unit takes a pitch of 6.68 um by 8.44 um.
+
+The CDL view writes every dummy as a cap_cmim with both plates on the ground net. The kit's KLayout LVS deck keeps these devices and combines them into one whose m is their number, so a view without them fails there. Signoff's LVS drops them as shorted devices.
 
 `GuardRing` draws a closed ring around a clear box: p+ Activ in the substrate (`ptap1`) around NMOS devices, or n+ Activ in NWell (`ntap1`) around PMOS devices. Metal1 covers the whole ring, and contacts sit on its centre line at the contact pitch (0.34 um), with one on every corner. The box is grown until each side of the centre line is a whole number of pitches. The ring carries the kit's marker for a tap (a Substrate shape with the text `sub!`, or the NWell with the text `well`), so that the kit's KLayout LVS deck extracts the whole ring as one tap device. The netlists write that device with the ring's own area and perimeter, and the MOS bulks inside sit on its substrate or well net. Rings must neither touch nor overlap, because the deck extracts two such rings as one tap whose area and perimeter differ from those of the two rings.
 
@@ -28,6 +32,13 @@ Every primitive is drawn at several sizes as test cells of its own. The test cel
 | `pair_n_cross` | sg13_lv_nmos | ABBA over BAAB | 1.0    | 0.5    | VSS  |
 | `pair_n_short` | sg13_lv_nmos | ABBAABBA       | 0.5    | 0.13   | VSS  |
 | `pair_p_abba`  | sg13_lv_pmos | ABBA           | 2.0    | 0.5    | VDD  |
+
+The capacitor test cells have units of 5 um by 5 um, and A and B have the same number of units.
+
+| Cell      | Core pattern                  | Units of A and B | Dummy units |
+|-----------|-------------------------------|------------------|-------------|
+| `cap_2x2` | AB over BA                    | 2 and 2          | 12          |
+| `cap_4x4` | ABAB, BABA, ABAB, BABA        | 8 and 8          | 20          |
 
 The ring test cells each hold one device with its own pins inside a ring, at two sizes of ring for each type.
 
@@ -49,6 +60,17 @@ The pair test cells share the ports below. The ring test cells have `D`, `G` and
 | `TAIL` | sources of A and B      |
 | `VSS`  | bulk and dummies (NMOS) |
 | `VDD`  | bulk and dummies (PMOS) |
+
+The capacitor test cells have the ports below.
+
+| Port  | Connects                                 |
+|-------|------------------------------------------|
+| `CA`  | top plates of A                          |
+| `CB`  | top plates of B                          |
+| `BOT` | bottom plates of A and B                 |
+| `VSS` | both plates of the dummies, guard ring   |
+
+The capacitors bench measures the capacitance on `CA` and on `CB` of each extracted cell at 10 MHz, with every other net at AC ground, and prints `ratio_error_pct`, which is 100 (CA / CB - 1). The whole `signoff run signoff/gmcells.toml` of this release gave -0.0029 % for `cap_2x2` and -0.0010 % for `cap_4x4` at tt, and -0.0032 % at worst (ff). Its extraction puts 6.9 fF between `CA` and `CB` of `cap_2x2` and 37.9 fF in `cap_4x4`. A probe with a bottom plate shield between the two tracks of each gap cut the first to 1.9 fF, but added about 9 fF from each top plate to `BOT` and 3.4 fF from `BOT` to `VSS`, so the shield was left out.
 
 Each cell script in `cells/` is run by `klayout -zz -r` and writes the files listed here, with `CELL` standing for the cell name.
 
