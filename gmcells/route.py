@@ -98,37 +98,37 @@ class Drawer:
 # Upper metals
 # -----------------------------------------------------------------------------
 
-VIA_UPPER = kit.rule("Vn_a")
-TOP_VIA = kit.rule("TV1_a")
-TOP_VIA_M5_ENCLOSURE = kit.rule("TV1_c")
+VIA_UPPER             = kit.rule("Vn_a")
+TOP_VIA               = kit.rule("TV1_a")
+TOP_VIA_M5_ENCLOSURE  = kit.rule("TV1_c")
 TOP_VIA_TM1_ENCLOSURE = kit.rule("TV1_d")
-TM1_WIDTH = kit.rule("TM1_a")
-TM1_SPACE = kit.rule("TM1_b")
-MN_WIDE_SPACE = kit.rule("Mn_e")
+TM1_WIDTH             = kit.rule("TM1_a")
+TM1_SPACE             = kit.rule("TM1_b")
+MN_WIDE_SPACE         = kit.rule("Mn_e")
+TOP_VIA_M5_PAD        = round(TOP_VIA + 2 * TOP_VIA_M5_ENCLOSURE, 3)
+TOP_VIA_TM1_PAD       = round(TOP_VIA + 2 * TOP_VIA_TM1_ENCLOSURE, 3)
 
 # a lone pad on Metal2 to Metal5 must hold the least area of Mn.d
 STACK_PAD = (int(kit.rule("Mn_d") ** 0.5 * 100 - 1e-6) + 1) / 100
-TOP_VIA_M5_PAD = round(TOP_VIA + 2 * TOP_VIA_M5_ENCLOSURE, 3)
-TOP_VIA_TM1_PAD = round(TOP_VIA + 2 * TOP_VIA_TM1_ENCLOSURE, 3)
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
 
-def via3(drawer, x, y, pad=PAD):
+def via3(drawer, x, y):
     drawer.square("Via3.drawing", x, y, VIA_UPPER)
-    drawer.square("Metal3.drawing", x, y, pad)
-    drawer.square("Metal4.drawing", x, y, pad)
+    drawer.square("Metal3.drawing", x, y, PAD)
+    drawer.square("Metal4.drawing", x, y, PAD)
 
 
-def via4(drawer, x, y, pad=PAD):
+def via4(drawer, x, y):
     drawer.square("Via4.drawing", x, y, VIA_UPPER)
-    drawer.square("Metal4.drawing", x, y, pad)
-    drawer.square("Metal5.drawing", x, y, pad)
+    drawer.square("Metal4.drawing", x, y, PAD)
+    drawer.square("Metal5.drawing", x, y, PAD)
 
 
 def top_via1(drawer, x, y):
-    # the TopMetal1 pad is the enclosure only, below TM1.a; the caller widens it
+    # the TopMetal1 pad is the enclosure only, below TM1.a, so the caller widens it
     drawer.square("TopVia1.drawing", x, y, TOP_VIA)
     drawer.square("Metal5.drawing", x, y, TOP_VIA_M5_PAD)
     drawer.square("TopMetal1.drawing", x, y, TOP_VIA_TM1_PAD)

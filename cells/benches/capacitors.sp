@@ -1,6 +1,6 @@
 * capacitors : ratio of the two halves of the cap_cmim array test cells
 
-* Ratio errors are rounded to 1e-4 %, the resolution of the AC current.
+* Ratio errors are rounded to 1e-4 %.
 * Every top plate net is measured in its own copy of the cell, so that the
 * AC drive of one half leaves the other at AC ground and their coupling
 * counts once on each side. The bottom plate is held at the supply, the top
