@@ -7,13 +7,14 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON       ?= python3
 export PDK_ROOT KLAYOUT_PATH
 
-PAIRS     := pair_n_abba pair_n_cross pair_n_short pair_p_abba
-RINGS     := ring_p_small ring_p_large ring_n_small ring_n_large
-MIRRORS   := mirror_n_1to4 mirror_p_1to4 mirror_p_trim mirror_n_switch
-RESISTORS := res_series2 res_series4 res_parallel2
-CELLS     := $(PAIRS) $(RINGS) $(MIRRORS) $(RESISTORS)
-MATCHED   := $(PAIRS) $(MIRRORS) $(RESISTORS)
-LIBRARY   := $(wildcard gmcells/*.py)
+PAIRS      := pair_n_abba pair_n_cross pair_n_short pair_p_abba
+RINGS      := ring_p_small ring_p_large ring_n_small ring_n_large
+MIRRORS    := mirror_n_1to4 mirror_p_1to4 mirror_p_trim mirror_n_switch
+RESISTORS  := res_series2 res_series4 res_parallel2
+CAPACITORS := cap_2x2 cap_4x4
+CELLS      := $(PAIRS) $(RINGS) $(MIRRORS) $(RESISTORS) $(CAPACITORS)
+MATCHED    := $(PAIRS) $(MIRRORS) $(RESISTORS) $(CAPACITORS)
+LIBRARY    := $(wildcard gmcells/*.py)
 
 # -----------------------------------------------------------------------------
 # Layouts and views

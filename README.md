@@ -4,15 +4,15 @@ gmcells is a Python library of matched layout primitives for the IHP SG13G2 proc
 
 ## 1. Primitives
 
-The library is planned around five primitives, listed below. The differential pair, the current mirror, the resistor array and the guard ring are available in this release.
+The library is built around five primitives, listed below. All five are available in this release.
 
-| Primitive                                      | Class           | Status        |
-|------------------------------------------------|-----------------|---------------|
-| Common-centroid differential pair, end dummies | `DiffPair`      | available     |
-| Ratioed current mirror                         | `Mirror`        | available     |
-| Interdigitated rppd unit-resistor array        | `ResistorArray` | available     |
-| cap_cmim unit-capacitor array                  |                 | not available |
-| Guard ring with substrate ties                 | `GuardRing`     | available     |
+| Primitive                                      | Class            | Status    |
+|------------------------------------------------|------------------|-----------|
+| Common-centroid differential pair, end dummies | `DiffPair`       | available |
+| Ratioed current mirror                         | `Mirror`         | available |
+| Interdigitated rppd unit-resistor array        | `ResistorArray`  | available |
+| cap_cmim unit-capacitor array                  | `CapacitorArray` | available |
+| Guard ring with substrate ties                 | `GuardRing`      | available |
 
 `DiffPair` places two devices (A and B) in one row, or in two rows as a cross, from a pattern such as `ABBA` or `ABBA` over `BAAB`. Each letter is one unit of an even number of gates (two unless the cell says otherwise), so that its drain lies inside and the unit is symmetric. A dummy unit tied to the bulk is placed at each end of a row. The pair is drawn inside a guard ring of its own, whose Metal1 carries the bulk net. The dummies and the bulk tracks between and around the gate and drain tracks are tied to the ring's sides.
 
@@ -21,6 +21,10 @@ The library is planned around five primitives, listed below. The differential pa
 `ResistorArray` places rppd units of one width and length in a row from a pattern such as `ABBA` or `ABBAABBA`, in which each letter is one unit of a resistor. Every unit is drawn by the kit's PCell without bends. The units of a resistor are joined in series, in row order, or in parallel. A dummy unit with both ends tied to the ring is placed at each end of the row. Unit ends are joined on Metal2 tracks above and below the row, which Metal1 stubs and Via1 arrays reach from the unit pads. Each resistor has one track row on each side, and the resistor whose bottom row lies next to the units has its top row farthest from them. Every resistor therefore has the same stub length, the same number of contacts and vias and the same length of track. The ports of series resistors sit over the end dummies, and those of parallel resistors in the middle of the row. The array is drawn inside one p+ ring, whose net is the substrate terminal of every unit. The kit's KLayout LVS deck keeps the shorted dummies and compares them, while signoff's LVS drops them, so the CDL view lists every dummy.
 
 Magic's resistance extraction places the contacts of each rppd head between the pad and the device, at 15 ohm a contact cut (2.5 ohm a head for a unit 2 um wide, 15 ohm for 0.5 um). The kit's model takes most of this off the head resistance when it is called with postsim=1, as the extracted netlist does. Parallel units are fed from the middle of their tracks, so a unit far from the middle sees more track than a near one, and the common centroid does not cancel this. In `res_parallel2` resistor A extracts 0.32 ohm above B (0.13 % at the ff corner of `signoff run signoff/gmcells.toml`), while the series cells agree within 1e-6 %.
+
+`CapacitorArray` places equal square cap_cmim units (5 um by 5 um unless the cell says otherwise) from a pattern such as `AB` over `BA`, in which the units of each capacitor must have their centroid at the centre of the array. A ring of dummy units surrounds the pattern. A and B have top plate nets of their own and share one bottom plate net. Each top plate leaves through a TopMetal1 tab at one end of the plate, A to the right and B to the left, and a TopVia1 onto a Metal5 strap, which drops through Via4 onto a Metal4 track beside its column. Every track runs the whole height of the array down to the lowest Metal3 bus under the bottom row of dummies, and each top plate bus lies between two bottom plate buses. A pattern that swaps A and B under a mirror about the vertical axis, as both test cells do, therefore gives the two capacitors mirror images of one another's wiring. A Metal4 strap under each column joins the bottom plates to their buses. The dummies have both plates on the guard ring's net, and their Metal5 forms one frame that is stacked down to the ring's left and right sides. Because TopMetal1 needs 1.64 um of width and of space (TM1.a, TM1.b), a 5 um unit takes a pitch of 6.68 um by 8.44 um.
+
+The CDL view writes every dummy as a cap_cmim with both plates on the ground net. The kit's KLayout LVS deck keeps these devices and combines them into one whose m is their number, so a view without them fails there. Signoff's LVS drops them as shorted devices.
 
 `GuardRing` draws a closed ring around a clear box: p+ Activ in the substrate (`ptap1`) around NMOS devices, or n+ Activ in NWell (`ntap1`) around PMOS devices. Metal1 covers the whole ring, and contacts sit on its centre line at the contact pitch (0.34 um), with one on every corner. The box is grown until each side of the centre line is a whole number of pitches. The ring carries the kit's marker for a tap (a Substrate shape with the text `sub!`, or the NWell with the text `well`), so that the kit's KLayout LVS deck extracts the whole ring as one tap device. The netlists write that device with the ring's own area and perimeter, and the MOS bulks inside sit on its substrate or well net. Rings must neither touch nor overlap, because the deck extracts two such rings as one tap whose area and perimeter differ from those of the two rings.
 
@@ -46,6 +50,13 @@ The mirror test cells follow, with the same columns. `mirror_p_trim` has two uni
 | `mirror_p_1to4`   | sg13_lv_pmos | AARAA                              | 2.0    | 1.0    | VDD  |
 | `mirror_p_trim`   | sg13_lv_pmos | ECEBECEAECEBECERRECEBECEAECEBECE   | 2.0    | 1.0    | VDD  |
 | `mirror_n_switch` | sg13_lv_nmos | ARAS                               | 0.5    | 0.13   | VSS  |
+
+The capacitor test cells have units of 5 um by 5 um, and A and B have the same number of units.
+
+| Cell      | Core pattern                  | Units of A and B | Dummy units |
+|-----------|-------------------------------|------------------|-------------|
+| `cap_2x2` | AB over BA                    | 2 and 2          | 12          |
+| `cap_4x4` | ABAB, BABA, ABAB, BABA        | 8 and 8          | 20          |
 
 The ring test cells each hold one device with its own pins inside a ring, at two sizes of ring for each type.
 
@@ -79,6 +90,17 @@ The mirror test cells have the ports below. Their source rail is also the bulk.
 | `OUT1` to `OUT8` | drains of legs A, B, C and E of 1, 2, 4 and 8 ratio steps    |
 | `PD`             | gate of switch S (`mirror_n_switch`)                         |
 | `VSS`, `VDD`     | sources, bulk and dummies                                    |
+
+The capacitor test cells have the ports below.
+
+| Port  | Connects                                 |
+|-------|------------------------------------------|
+| `CA`  | top plates of A                          |
+| `CB`  | top plates of B                          |
+| `BOT` | bottom plates of A and B                 |
+| `VSS` | both plates of the dummies, guard ring   |
+
+The capacitors bench measures the capacitance on `CA` and on `CB` of each extracted cell at 10 MHz, with every other net at AC ground, and prints `ratio_error_pct`, which is 100 (CA / CB - 1). The whole `signoff run signoff/gmcells.toml` of this release gave -0.0029 % for `cap_2x2` and -0.0010 % for `cap_4x4` at tt, and -0.0032 % at worst (ff). Its extraction puts 6.9 fF between `CA` and `CB` of `cap_2x2` and 37.9 fF in `cap_4x4`. A probe with a bottom plate shield between the two tracks of each gap cut the first to 1.9 fF, but added about 9 fF from each top plate to `BOT` and 3.4 fF from `BOT` to `VSS`, so the shield was left out.
 
 Each cell script in `cells/` is run by `klayout -zz -r` and writes the files listed here, with `CELL` standing for the cell name.
 
