@@ -116,10 +116,11 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
      - One marker, one label and one tap device per ring, written with the
        ring's own area and perimeter.
      - ``tests/test_klayout_lvs.py`` runs the kit's KLayout LVS deck on the
-       four ring test cells (p+ and n+ rings at two sizes) and on the four
-       pair cells in their rings, and each matches its CDL view with one tap
-       of the ring's area and perimeter. The same test writes the large p+
-       ring as four bars and requires the deck to report a mismatch.
+       four ring test cells (p+ and n+ rings at two sizes) and on every pair,
+       mirror, resistor and capacitor test cell in its ring, and each matches
+       its CDL view with one tap of the ring's area and perimeter. The same
+       test writes the large p+ ring as four bars and requires the deck to
+       report a mismatch.
        ``tests/test_ring.py`` compares each CDL tap with the area and
        perimeter of the ring's merged Activ in the written GDS.
 

@@ -28,7 +28,7 @@ def patched_copy(patch, folder):
         shutil.copytree(ROOT / name, copy / name)
     shutil.copy(ROOT / "Makefile", copy)
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
-    subprocess.run(["make", "-s", "cells"], cwd=copy, check=True)
+    subprocess.run(["make", "-s", "-j4", "cells"], cwd=copy, check=True)
     return copy
 
 

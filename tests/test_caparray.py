@@ -8,8 +8,8 @@ import klayout.db as db
 import pytest
 
 from cases import cap_cases as cases
-from gmcells import caparray, devices, kit, klayout_lvs
 from conftest import make_list
+from gmcells import caparray, devices, kit, klayout_lvs
 from gmcells.caparray import CapacitorArray
 from gmcells.verify import check_centroids
 

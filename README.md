@@ -20,8 +20,6 @@ The library is built around five primitives, listed below. All five are availabl
 
 `ResistorArray` places rppd units of one width and length in a row from a pattern such as `ABBA` or `ABBAABBA`, in which each letter is one unit of a resistor. Every unit is drawn by the kit's PCell without bends. The units of a resistor are joined in series, in row order, or in parallel. A dummy unit with both ends tied to the ring is placed at each end of the row. Unit ends are joined on Metal2 tracks above and below the row, which Metal1 stubs and Via1 arrays reach from the unit pads. Each resistor has one track row on each side, and the resistor whose bottom row lies next to the units has its top row farthest from them. Every resistor therefore has the same stub length, the same number of contacts and vias and the same length of track. The ports of series resistors sit over the end dummies, and those of parallel resistors in the middle of the row. The array is drawn inside one p+ ring, whose net is the substrate terminal of every unit. The kit's KLayout LVS deck keeps the shorted dummies and compares them, while signoff's LVS drops them, so the CDL view lists every dummy.
 
-Magic's resistance extraction places the contacts of each rppd head between the pad and the device, at 15 ohm a contact cut (2.5 ohm a head for a unit 2 um wide, 15 ohm for 0.5 um). The kit's model takes most of this off the head resistance when it is called with postsim=1, as the extracted netlist does. Parallel units are fed from the middle of their tracks, so a unit far from the middle sees more track than a near one, and the common centroid does not cancel this. In `res_parallel2` resistor A extracts 0.32 ohm above B (0.13 % at the ff corner of `signoff run signoff/gmcells.toml`), while the series cells agree within 1e-6 %.
-
 `CapacitorArray` places equal square cap_cmim units (5 um by 5 um unless the cell says otherwise) from a pattern such as `AB` over `BA`, in which the units of each capacitor must have their centroid at the centre of the array. A ring of dummy units surrounds the pattern. A and B have top plate nets of their own and share one bottom plate net. Each top plate leaves through a TopMetal1 tab at one end of the plate, A to the right and B to the left, and a TopVia1 onto a Metal5 strap, which drops through Via4 onto a Metal4 track beside its column. Every track runs the whole height of the array down to the lowest Metal3 bus under the bottom row of dummies, and each top plate bus lies between two bottom plate buses. A pattern that swaps A and B under a mirror about the vertical axis, as both test cells do, therefore gives the two capacitors mirror images of one another's wiring. A Metal4 strap under each column joins the bottom plates to their buses. The dummies have both plates on the guard ring's net, and their Metal5 forms one frame that is stacked down to the ring's left and right sides. Because TopMetal1 needs 1.64 um of width and of space (TM1.a, TM1.b), a 5 um unit takes a pitch of 6.68 um by 8.44 um.
 
 The CDL view writes every dummy as a cap_cmim with both plates on the ground net. The kit's KLayout LVS deck keeps these devices and combines them into one whose m is their number, so a view without them fails there. Signoff's LVS drops them as shorted devices.
@@ -30,33 +28,25 @@ The CDL view writes every dummy as a cap_cmim with both plates on the ground net
 
 ## 2. Test cells
 
-Every primitive is drawn at several sizes as test cells of its own. The test cells of this release are given in the following table, with W per gate finger or per rppd unit. `pair_n_short` has units of four gates, the others units of two. The resistor arrays use the rppd unit of the sizing study.
+Every primitive is drawn at several sizes as test cells of its own, each inside one guard ring. The test cells of this release are given in the following table, with W per gate finger or per rppd unit. A unit of a pair or a mirror has two gates unless the table says otherwise.
 
-| Cell            | Device       | Pattern                   | W (um) | L (um) | Bulk |
-|-----------------|--------------|---------------------------|--------|--------|------|
-| `pair_n_abba`   | sg13_lv_nmos | ABBA                      | 1.0    | 0.5    | VSS  |
-| `pair_n_cross`  | sg13_lv_nmos | ABBA over BAAB            | 1.0    | 0.5    | VSS  |
-| `pair_n_short`  | sg13_lv_nmos | ABBAABBA                  | 0.5    | 0.13   | VSS  |
-| `pair_p_abba`   | sg13_lv_pmos | ABBA                      | 2.0    | 0.5    | VDD  |
-| `res_series2`   | rppd         | ABBA, units in series     | 2.0    | 4.0    | VSS  |
-| `res_series4`   | rppd         | ABBAABBA, units in series | 2.0    | 4.0    | VSS  |
-| `res_parallel2` | rppd         | ABBA, units in parallel   | 2.0    | 4.0    | VSS  |
+| Cell              | Device       | Pattern                                  | W (um) | L (um) | Bulk |
+|-------------------|--------------|------------------------------------------|--------|--------|------|
+| `pair_n_abba`     | sg13_lv_nmos | ABBA                                     | 1.0    | 0.5    | VSS  |
+| `pair_n_cross`    | sg13_lv_nmos | ABBA over BAAB                           | 1.0    | 0.5    | VSS  |
+| `pair_n_short`    | sg13_lv_nmos | ABBAABBA, four gates a unit              | 0.5    | 0.13   | VSS  |
+| `pair_p_abba`     | sg13_lv_pmos | ABBA                                     | 2.0    | 0.5    | VDD  |
+| `mirror_n_1to4`   | sg13_lv_nmos | AARAA                                    | 0.8    | 0.5    | VSS  |
+| `mirror_p_1to4`   | sg13_lv_pmos | AARAA                                    | 2.0    | 1.0    | VDD  |
+| `mirror_p_trim`   | sg13_lv_pmos | ECEBECEAECEBECERRECEBECEAECEBECE         | 2.0    | 1.0    | VDD  |
+| `mirror_n_switch` | sg13_lv_nmos | ARAS, four gates a unit                  | 0.5    | 0.13   | VSS  |
+| `res_series2`     | rppd         | ABBA, units in series                    | 2.0    | 4.0    | VSS  |
+| `res_series4`     | rppd         | ABBAABBA, units in series                | 2.0    | 4.0    | VSS  |
+| `res_parallel2`   | rppd         | ABBA, units in parallel                  | 2.0    | 4.0    | VSS  |
+| `cap_2x2`         | cap_cmim     | AB over BA                               | 5.0    | 5.0    | VSS  |
+| `cap_4x4`         | cap_cmim     | ABAB, BABA, ABAB, BABA                   | 5.0    | 5.0    | VSS  |
 
-The mirror test cells follow, with the same columns. `mirror_p_trim` has two units a ratio step and a source band of three tracks, and `mirror_n_switch` has units of four gates.
-
-| Cell              | Device       | Pattern                            | W (um) | L (um) | Bulk |
-|-------------------|--------------|------------------------------------|--------|--------|------|
-| `mirror_n_1to4`   | sg13_lv_nmos | AARAA                              | 0.8    | 0.5    | VSS  |
-| `mirror_p_1to4`   | sg13_lv_pmos | AARAA                              | 2.0    | 1.0    | VDD  |
-| `mirror_p_trim`   | sg13_lv_pmos | ECEBECEAECEBECERRECEBECEAECEBECE   | 2.0    | 1.0    | VDD  |
-| `mirror_n_switch` | sg13_lv_nmos | ARAS                               | 0.5    | 0.13   | VSS  |
-
-The capacitor test cells have units of 5 um by 5 um, and A and B have the same number of units.
-
-| Cell      | Core pattern                  | Units of A and B | Dummy units |
-|-----------|-------------------------------|------------------|-------------|
-| `cap_2x2` | AB over BA                    | 2 and 2          | 12          |
-| `cap_4x4` | ABAB, BABA, ABAB, BABA        | 8 and 8          | 20          |
+The mirror patterns name the reference R, the legs A, B, C and E, and the switch S. `mirror_p_trim` is a reference of two units with legs of 2, 4, 8 and 16 units (a 1:1:2:4:8 mirror at two units a step) and a source band of three tracks. The resistor arrays use the rppd unit of the sizing study. Each row of a pair, mirror or resistor array ends in one dummy unit at each side, and each capacitor pattern is surrounded by a ring of dummy units (12 in `cap_2x2`, 20 in `cap_4x4`).
 
 The ring test cells each hold one device with its own pins inside a ring, at two sizes of ring for each type.
 
@@ -67,40 +57,23 @@ The ring test cells each hold one device with its own pins inside a ring, at two
 | `ring_n_small` | n+ in NWell, `ntap1` | sg13_lv_pmos, W 2, L 0.5 | the device and 0.6 um     |
 | `ring_n_large` | n+ in NWell, `ntap1` | sg13_lv_pmos, W 2, L 0.5 | 20 um by 8 um             |
 
-The pair and resistor test cells have the ports below. The ring test cells have `D`, `G` and `S` of their device, and `VSS` or `VDD` on the ring.
+The ports of the test cells are listed below. The ring test cells have `D`, `G` and `S` of their device, and `VSS` or `VDD` on the ring.
 
-| Port         | Connects                      |
-|--------------|-------------------------------|
-| `INP`        | gate of A                     |
-| `INN`        | gate of B                     |
-| `OUTN`       | drain of A                    |
-| `OUTP`       | drain of B                    |
-| `TAIL`       | sources of A and B            |
-| `RA1`, `RA2` | ends of resistor A            |
-| `RB1`, `RB2` | ends of resistor B            |
-| `VSS`        | bulk and dummies (NMOS, rppd) |
-| `VDD`        | bulk and dummies (PMOS)       |
-
-The mirror test cells have the ports below. Their source rail is also the bulk.
-
-| Port             | Connects                                                     |
-|------------------|--------------------------------------------------------------|
-| `IN`             | drain and gate of the reference R, and the drain of switch S |
-| `OUT`            | drain of leg A (1:4 and 1:2)                                 |
-| `OUT1` to `OUT8` | drains of legs A, B, C and E of 1, 2, 4 and 8 ratio steps    |
-| `PD`             | gate of switch S (`mirror_n_switch`)                         |
-| `VSS`, `VDD`     | sources, bulk and dummies                                    |
-
-The capacitor test cells have the ports below.
-
-| Port  | Connects                                 |
-|-------|------------------------------------------|
-| `CA`  | top plates of A                          |
-| `CB`  | top plates of B                          |
-| `BOT` | bottom plates of A and B                 |
-| `VSS` | both plates of the dummies, guard ring   |
-
-The capacitors bench measures the capacitance on `CA` and on `CB` of each extracted cell at 10 MHz, with every other net at AC ground, and prints `ratio_error_pct`, which is 100 (CA / CB - 1). The whole `signoff run signoff/gmcells.toml` of this release gave -0.0029 % for `cap_2x2` and -0.0010 % for `cap_4x4` at tt, and -0.0032 % at worst (ff). Its extraction puts 6.9 fF between `CA` and `CB` of `cap_2x2` and 37.9 fF in `cap_4x4`. A probe with a bottom plate shield between the two tracks of each gap cut the first to 1.9 fF, but added about 9 fF from each top plate to `BOT` and 3.4 fF from `BOT` to `VSS`, so the shield was left out.
+| Port             | Cells      | Connects                                                      |
+|------------------|------------|---------------------------------------------------------------|
+| `INP`, `INN`     | pairs      | gates of A and B                                              |
+| `OUTN`, `OUTP`   | pairs      | drains of A and B                                             |
+| `TAIL`           | pairs      | sources of A and B                                            |
+| `IN`             | mirrors    | drain and gate of the reference R, and the drain of switch S  |
+| `OUT`            | mirrors    | drain of leg A (1:4)                                          |
+| `OUT1` to `OUT8` | mirrors    | drains of legs A, B, C and E of 1, 2, 4 and 8 ratio steps     |
+| `PD`             | mirrors    | gate of switch S (`mirror_n_switch`)                          |
+| `RA1`, `RA2`     | resistors  | ends of resistor A                                            |
+| `RB1`, `RB2`     | resistors  | ends of resistor B                                            |
+| `CA`, `CB`       | capacitors | top plates of A and B                                         |
+| `BOT`            | capacitors | bottom plates of A and B                                      |
+| `VSS`            | all        | substrate ring, NMOS bulk and sources of NMOS mirrors, dummies |
+| `VDD`            | all        | well ring, PMOS bulk and sources of PMOS mirrors, dummies     |
 
 Each cell script in `cells/` is run by `klayout -zz -r` and writes the files listed here, with `CELL` standing for the cell name.
 
@@ -111,11 +84,42 @@ Each cell script in `cells/` is run by `klayout -zz -r` and writes the files lis
 | `build/cdl/CELL.cdl`     | CDL netlist, the LVS schematic                 |
 | `build/json/CELL.json`   | matched groups and rings for the layout checks |
 
-## 3. Layout checks
+The SPICE and CDL views are written from one device list. The CDL view writes each device as the kit's KLayout LVS deck reads it (MOS as M cards, rppd as R cards with `$SUB` and `$[rppd]`, cap_cmim as C cards, taps as R cards with A and P), and the SPICE view calls the kit's ngspice subcircuits with the same nets and parameters, which `tests/test_views.py` compares card by card. Dummies are written as drawn. The kit's deck keeps shorted dummies and combines them into one device whose m is their number, so a view without them fails there, while signoff's LVS drops them.
+
+## 3. Matching benches
+
+The matching rows of `signoff/gmcells.limits.toml` are measured on the extracted test cells by the benches of `cells/benches/`. The mirror and resistor cells are extracted with wire resistance (`parasitics = "rc"`), so that the drops in their wiring count. Device mismatch is not simulated, so each figure is what the layout adds to a perfectly matched set of devices.
+
+| Bench        | Cells                              | Figure and how it is taken                                                                                     |
+|--------------|------------------------------------|-----------------------------------------------------------------------------------------------------------------|
+| `pair`       | pairs                              | capacitance of each gate and drain net at 10 MHz, each net in a copy of its own; imbalance in % of the mean   |
+| `mirror`     | `mirror_n_1to4`, `mirror_p_1to4`   | 100 (IOUT / 4 IIN - 1), with 40 uA (NMOS) or 4 uA (PMOS) into IN and OUT held at V(IN) by a controlled source |
+| `resistors`  | resistor arrays                    | 100 (RA / RB - 1), both resistors driven from the same two nodes 0.1 V apart, port to port                      |
+| `capacitors` | capacitor arrays                   | 100 (CA / CB - 1), each top plate at 10 MHz in a copy of its own with every other net at AC ground             |
+
+The input currents of the mirror bench give each unit the current density of the bias core of the sizing study's best candidate, and leave each diode at least 0.29 V above its saturation voltage at every corner. The bench also prints the legs of `mirror_p_trim` on a line that no row judges.
+
+The whole `signoff run signoff/gmcells.toml` of this release gave the figures below, the worst of the three corners (tt, ff and ss of `signoff/gmcells.limits.toml`) for each cell.
+
+| Row                      | Limit      | Cell              | Worst figure | Corner |
+|--------------------------|------------|-------------------|--------------|--------|
+| `mirror_ratio_error`     | +-1.0 %    | `mirror_n_1to4`   | -0.045 %     | ff     |
+| `mirror_ratio_error`     | +-1.0 %    | `mirror_p_1to4`   | -0.010 %     | ff     |
+| `resistor_ratio_error`   | +-0.5 %    | `res_series2`     | -1.0e-6 %    | ff     |
+| `resistor_ratio_error`   | +-0.5 %    | `res_series4`     | -5.0e-7 %    | ff     |
+| `resistor_ratio_error`   | +-0.5 %    | `res_parallel2`   | +0.127 %     | ff     |
+| `capacitor_ratio_error`  | +-1.0 %    | `cap_2x2`         | -0.0032 %    | ff     |
+| `capacitor_ratio_error`  | +-1.0 %    | `cap_4x4`         | -0.0010 %    | ff     |
+
+Parallel resistor units are fed from the middle of their tracks, so a unit far from the middle sees more track than a near one, and the common centroid does not cancel this. In `res_parallel2` resistor A extracts 0.32 ohm above B, while the series cells agree within 1e-6 %. Magic's resistance extraction places the contacts of each rppd head between the pad and the device, at 15 ohm a contact cut (2.5 ohm a head for a unit 2 um wide). The kit's model takes most of this off the head resistance when it is called with postsim=1, as the extracted netlist does, and both resistors of an array have the same number of heads.
+
+The same run's extraction puts 6.9 fF between `CA` and `CB` of `cap_2x2` and 37.9 fF in `cap_4x4`, which counts once on each side and leaves the ratio alone. A probe with a bottom plate shield between the two tracks of each gap cut the first to 1.9 fF, but added about 9 fF from each top plate to `BOT` and 3.4 fF from `BOT` to `VSS`, so the shield was left out. The legs of `mirror_p_trim` read -0.08 to -0.12 %, most of it the drop along the source band of a row 32 units long, which grows with the square of the row's length.
+
+## 4. Layout checks
 
 Extraction can see neither whether two devices share a centroid nor whether a ring is closed, because a ring and a single tap tie the substrate alike. Two checks of the written GDS stand in for it. `make verify` runs the centroid check on every cell with matched groups and the ring check on every cell, and the tests do the same.
 
-### 3.1 Centroid check
+### 4.1 Centroid check
 
 The centroid check compares the area-weighted centroids of matched groups. A group is declared in the cell's JSON by its device type and terminal nets, and it holds every device of the written GDS that the check finds on those nets, as the table shows.
 
@@ -139,7 +143,7 @@ A matched set passes when the centroids of its groups agree within 5 nm in x and
 | 1         | `centroid mismatch`, `centroid no device`   | two groups differ by more than 5 nm in x or y, or a declared group has no device |
 | 2         | `centroid error`                            | a file could not be read or the check could not run |
 
-### 3.2 Ring check
+### 4.2 Ring check
 
 The ring check takes each ring that the cell declares and requires its Activ (p+ or n+ as its type asks), its implant and its Metal1 each to merge into exactly one polygon with exactly one hole. For an n+ ring the implant test is a band free of pSD, and the ring must lie inside NWell. A p+ ring must not overlap NWell. Contacts must cover the ring's centre line with no gap longer than the contact pitch (0.34 um, Cnt.a plus Cnt.b). Every NMOS gate outside NWell must lie inside the hole of a closed p+ ring, and every PMOS gate inside the hole of a closed n+ ring. It is run as follows.
 
@@ -161,7 +165,7 @@ Each failure is printed on a line of its own that names the ring, or the unguard
 
 The open_ring fault of `signoff/gmcells.toml` applies `tests/faults/open_ring.patch` to a copy, which leaves out the top side of every ring. DRC and signoff's LVS stay clean, and `make verify` must then fail with `ring open`.
 
-## 4. Requirements
+## 5. Requirements
 
 The library and its flow need the tools below on PATH, except the PDK, which must be installed under `$PDK_ROOT`.
 
@@ -187,7 +191,7 @@ Note that the machine's `PDK` variable can name another kit (sky130A), and the k
 | `SIGNOFF FAIL`    | 1         | a check failed that is not pending              |
 | `SIGNOFF ERROR`   | 2         | the configuration could not be read             |
 
-## 5. Operation
+## 6. Operation
 
 Two commands cover the project on a fresh clone. Both must be run from the repository root with `PDK_ROOT` set.
 
@@ -211,7 +215,7 @@ The tests run the kit's KLayout LVS deck on every test cell against its CDL view
 
 The whole script runs under one budget of 3300 s (`CI_BUDGET`), which fits in the 60 minutes that CI has, and no step inside it has a time-out of its own. A run that passes its budget is stopped and fails CI. Each signoff run's output is kept in `build/ci/NAME.signoff.log`, and the open items of `signoff/pending` are printed at the end. A signoff run that crashes or ends on any other line fails CI.
 
-## 6. Sizing study
+## 7. Sizing study
 
 The sizing study (`gmcells.sizing`) decides, before any schematic exists, whether one set of sizes of gmr_amp meets every feasibility condition of the architecture plan at its worst corner. It sweeps single devices, measures the kit's mismatch by seeded Monte Carlo, and simulates the bias core, its mirrors and the squarer together at the five corners of `signoff/gmr_amp.limits.toml`, at -20, 27 and 100 C and at 1.08, 1.2 and 1.32 V, for every candidate of its search. Its report is `doc/sizing.rst`, which is generated and committed with its generator.
 
@@ -222,7 +226,7 @@ The sizing study (`gmcells.sizing`) decides, before any schematic exists, whethe
 
 Both use every core unless `SIZING_WORKERS` says otherwise, each ngspice run with one thread. The tests run the reduced form.
 
-## 7. Repository layout
+## 8. Repository layout
 
 The repository is organised as follows. Everything under `build/` is generated.
 
