@@ -150,7 +150,7 @@ class CapacitorArray:
             letter = core.get((row, column))
             if letter:
                 self._tap(top, letter, row, column)
-                route.via4(top, x + size / 2, y + size / 2)
+                top.via4(x + size / 2, y + size / 2)
                 plates.append((0, [self.nets[letter], self.bottom]))
             else:
                 self._dummy(top, row, column, height, width)
@@ -180,14 +180,14 @@ class CapacitorArray:
             x1, x2 = left, left + tab
         via_x = (x1 + x2) / 2
         top.box("TopMetal1.drawing", x + x1, y + plate_top - tab, x + x2, y + self.tab_top)
-        route.top_via1(top, x + via_x, y + self.via_y)
+        top.top_via1(x + via_x, y + self.via_y)
 
         track = self.track_x(letter, column)
         half = route.TOP_VIA_M5_PAD / 2
         ends = (via_x + x - half, track + route.PAD / 2) if letter == "A" \
             else (track - route.PAD / 2, via_x + x + half)
         top.box("Metal5.drawing", ends[0], y + self.strap_bottom, ends[1], y + self.strap_top)
-        route.via4(top, track, y + self.via_y)
+        top.via4(track, y + self.via_y)
 
     def _dummy(self, top, row, column, height, width):
         # both plates on ground: the tab's TopVia1 lands on the unit's own plate
@@ -197,7 +197,7 @@ class CapacitorArray:
         half = route.TM1_WIDTH / 2
         top.box("TopMetal1.drawing", middle - half, y + self.plate[3] - route.TM1_WIDTH,
                 middle + half, y + self.tab_top)
-        route.top_via1(top, middle, y + self.via_y)
+        top.top_via1(middle, y + self.via_y)
         half = route.TOP_VIA_M5_PAD / 2
         top.box("Metal5.drawing", middle - half, y + size, middle + half, y + self.strap_top)
 
@@ -231,12 +231,12 @@ class CapacitorArray:
             x = self.origin(0, column)[0] + size / 2
             top.box("Metal4.drawing", x - half, levels[0] - half, x + half,
                     (height - 1) * self.pitch_y + size / 2 + half)
-            route.via3(top, x, levels[0])
+            top.via3(x, levels[0])
         for x in (left_end, right_end):
             top.box("Metal4.drawing", x - half, levels[-1] - half, x + half, levels[0] + half)
             for level, net in zip(levels, order):
                 if net == self.bottom:
-                    route.via3(top, x, level)
+                    top.via3(x, level)
         for level, net in zip(levels, order):
             if net == self.bottom:
                 top.box("Metal3.drawing", left_end - half, level - half, right_end + half,
@@ -253,7 +253,7 @@ class CapacitorArray:
             tracks = [self.track_x(letter, column) for column in columns]
             for x in tracks:
                 top.box("Metal4.drawing", x - half, lowest - half, x + half, summit)
-                route.via3(top, x, level)
+                top.via3(x, level)
             top.box("Metal3.drawing", min(tracks) - half, level - half, max(tracks) + half,
                     level + half)
             top.label("Metal3", net, (min(tracks) + max(tracks)) / 2, level)
@@ -269,5 +269,5 @@ class CapacitorArray:
             for outer, inner in ((x1, left), (x2, right)):
                 top.box("Metal5.drawing", outer, y - TIE_WIDTH / 2, inner,
                         y + TIE_WIDTH / 2)
-                route.stack(top, outer, y, "Metal1", "Metal5")
+                top.stack(outer, y, "Metal1", "Metal5")
 

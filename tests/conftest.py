@@ -43,6 +43,30 @@ def signoff_items(copy, checks):
             for check in checks}
 
 
+def cell_views(cells, plant=None):
+    """SPICE views of the built cells; plant = (cell, edit) alters one view's text."""
+    text = ""
+    for cell in cells:
+        path = BUILD / "spice" / ("%s.spice" % cell)
+        assert path.is_file(), "%s is not built; run make first" % path
+        body = path.read_text()
+        if plant and plant[0] == cell:
+            body = plant[1](body)
+        text += body
+    return text
+
+
+def inside(line):
+    """An edit that adds one card at the end of a subcircuit."""
+    return lambda body: body.replace(".ends", line + "\n.ends")
+
+
+def bench_deck(bench, header, views):
+    """The bench with header lines and the cells' views below its title line."""
+    lines = bench.read_text().splitlines()
+    return "\n".join([lines[0]] + header + [views] + lines[1:]) + "\n"
+
+
 @pytest.fixture
 def built():
     """Path of a built view; a missing one fails the test, never skips it."""

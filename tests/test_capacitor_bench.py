@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_deck, cell_views, inside
 from gmcells import devices, kit, spice
 
 BENCH = ROOT / "cells" / "benches" / "capacitors.sp"
@@ -20,21 +20,11 @@ def models():
     return ".lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n"
 
 
-def views(built, plant=None):
-    text = ""
-    for cell, _ in CELLS.values():
-        body = built("spice", cell).read_text()
-        if plant and cell == "cap_2x2":
-            body = body.replace(".ends", "Cplant %s 0 %s\n.ends" % plant)
-        text += body
-    return text
-
-
-def run_bench(built, folder, plant=None):
-    lines = BENCH.read_text().splitlines()
-    deck = "\n".join([lines[0], ".param vdd = 1.2", models(), views(built, plant)]
-                     + lines[1:]) + "\n"
-    output = spice.run(deck, str(folder))
+def run_bench(folder, plant=None, cells=None):
+    if plant:
+        plant = ("cap_2x2", inside("Cplant %s 0 %s" % plant))
+    views = cell_views(cells or [cell for cell, _ in CELLS.values()], plant)
+    output = spice.run(bench_deck(BENCH, [".param vdd = 1.2", models()], views), str(folder))
     caps = {}
     for line in output.splitlines():
         match = re.match(r"^(s|l) CA CB fF (.*)$", line.strip())
@@ -50,14 +40,14 @@ def unit_capacitance_ff(side):
     return (area * side * side + perimeter * 4 * side) * 1e15
 
 
-def test_bench_prints_one_figure_per_cell(built, tmp_path):
-    figures, caps = run_bench(built, tmp_path)
+def test_bench_prints_one_figure_per_cell(tmp_path):
+    figures, caps = run_bench(tmp_path)
     assert figures == [0.0, 0.0]
     assert sorted(caps) == ["l", "s"]
 
 
-def test_capacitance_matches_the_kit_terms_by_hand(built, tmp_path):
-    _, caps = run_bench(built, tmp_path)
+def test_capacitance_matches_the_kit_terms_by_hand(tmp_path):
+    _, caps = run_bench(tmp_path)
     unit = unit_capacitance_ff(5.0)
     assert unit == pytest.approx(38.3)
     for key, (_, units) in CELLS.items():
@@ -65,8 +55,8 @@ def test_capacitance_matches_the_kit_terms_by_hand(built, tmp_path):
 
 
 @pytest.mark.parametrize("net, index, sign", [("CA", 0, 1), ("CB", 1, -1)])
-def test_planted_capacitor_reads_back_with_its_sign(built, tmp_path, net, index, sign):
-    figures, caps = run_bench(built, tmp_path, plant=(net, "1f"))
+def test_planted_capacitor_reads_back_with_its_sign(tmp_path, net, index, sign):
+    figures, caps = run_bench(tmp_path, plant=(net, "1f"))
     assert caps["s"][index] - caps["s"][1 - index] == pytest.approx(1.0, rel=0.01)
 
     # 1 fF on one of two 76.6 fF halves
@@ -82,9 +72,6 @@ def test_garbled_figure_fails():
         spice.figures("ratio_error_pct = -nan\n")
 
 
-def test_missing_cell_fails(built, tmp_path):
-    lines = BENCH.read_text().splitlines()
-    deck = "\n".join([lines[0], ".param vdd = 1.2", models(),
-                      built("spice", "cap_4x4").read_text()] + lines[1:]) + "\n"
+def test_missing_cell_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
-        spice.run(deck, str(tmp_path))
+        run_bench(tmp_path, cells=["cap_4x4"])

@@ -7,9 +7,8 @@ import json
 import klayout.db as db
 import pytest
 
-from cases import cap_cases as cases
 from conftest import make_list
-from gmcells import caparray, devices, kit, klayout_lvs
+from gmcells import caparray, devices, kit
 from gmcells.caparray import CapacitorArray
 from gmcells.verify import check_centroids
 
@@ -122,11 +121,3 @@ def test_wiring_above_metal3_is_a_mirror_image(built, cell):
         shapes = region(layout, top, name)
         assert not shapes.is_empty()
         assert (shapes ^ shapes.transformed(mirror)).is_empty(), name
-
-
-def test_kit_deck_counts_the_dummies(built, tmp_path):
-    # the kit's deck keeps the dummies and combines them into one device of
-    # m=12, whereas signoff's LVS drops them as shorted devices
-    short = cases.without_dummy(built("cdl", "cap_2x2"), tmp_path)
-    assert klayout_lvs.run(built("gds", "cap_2x2"), short, tmp_path / "run", "cap_2x2") == (
-        False, "klayout lvs fail: cap_2x2: netlists don't match")

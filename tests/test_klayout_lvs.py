@@ -63,6 +63,15 @@ def test_width_change_fails(tmp_path):
         False, "klayout lvs fail: %s: netlists don't match" % cell)
 
 
+@pytest.mark.parametrize("cell", ["pair_n_abba", "mirror_n_1to4", "res_series2", "cap_2x2"])
+def test_one_dummy_left_out_fails(tmp_path, cell):
+    # the deck keeps shorted dummies and counts them, where signoff's LVS drops them
+    gds, cdl = views(cell)
+    short = cases.without_dummy(cdl, tmp_path)
+    assert klayout_lvs.run(gds, short, tmp_path / "run", cell) == (
+        False, "klayout lvs fail: %s: netlists don't match" % cell)
+
+
 def test_ring_written_as_four_bars_fails(tmp_path):
     # the deck adds up the bars' perimeters, which exceed the ring's own
     cell = "ring_p_large"

@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import ROOT, bench_deck, cell_views, inside
 from gmcells import spice
 
 BENCH = ROOT / "cells" / "benches" / "mirror.sp"
@@ -29,18 +29,6 @@ PLANTS = {
 }
 
 
-def views(plant=None):
-    text = ""
-    for cell in CELLS:
-        path = BUILD / "spice" / ("%s.spice" % cell)
-        assert path.is_file(), "%s is not built; run make first" % path
-        body = path.read_text()
-        if plant and plant[0] == cell:
-            body = body.replace(".ends", plant[1] + "\n.ends")
-        text += body
-    return text
-
-
 # process, supply and temperature of the specification's corners
 CORNERS = {"tt": ("mos_tt", "res_typ", 1.2, 27),
            "ff": ("mos_ff", "res_bcs", 1.32, -20),
@@ -54,13 +42,11 @@ MARGINS = ["let margin_n = v(nin) - @n.xna.x4.nsg13_lv_nmos[vdss]",
 
 def deck(plant=None, cells=True, corner="tt"):
     mos, resistors, vdd, temperature = CORNERS[corner]
-    lines = BENCH.read_text().splitlines()
-    parts = [lines[0], ".param vdd = %g" % vdd, ".options temp=%g" % temperature,
-             spice.models(mos, resistors)]
-    if cells:
-        parts.append(views(plant))
-    body = "\n".join(lines[1:]).replace("\nop\n", "\n".join(["\nop"] + MARGINS + [""]))
-    return "\n".join(parts + [body]) + "\n"
+    header = [".param vdd = %g" % vdd, ".options temp=%g" % temperature,
+              spice.models(mos, resistors)]
+    views = cell_views(CELLS, plant and (plant[0], inside(plant[1]))) if cells else ""
+    text = bench_deck(BENCH, header, views)
+    return text.replace("\nop\n", "\n".join(["\nop"] + MARGINS + [""]))
 
 
 def read(output):

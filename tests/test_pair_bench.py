@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_deck, cell_views, inside
 from gmcells import spice
 
 BENCH = ROOT / "cells" / "benches" / "pair.sp"
@@ -14,20 +14,14 @@ CELLS = ("pair_n_abba", "pair_n_cross", "pair_n_short", "pair_p_abba")
 RAMP = 1e10         # V/s, 10 mV in 1 ps
 
 
-def views(built, plant=None):
-    text = ""
-    for cell in CELLS:
-        body = built("spice", cell).read_text()
-        if plant and cell == "pair_n_abba":
-            body = body.replace(".ends", "Cplant %s 0 %s\n.ends" % plant)
-        text += body
-    return text
+def views(plant=None):
+    if plant:
+        plant = ("pair_n_abba", inside("Cplant %s 0 %s" % plant))
+    return cell_views(CELLS, plant)
 
 
-def run_bench(built, folder, plant=None):
-    lines = BENCH.read_text().splitlines()
-    deck = "\n".join([lines[0], ".param vdd = 1.2", spice.models(), views(built, plant)]
-                     + lines[1:]) + "\n"
+def run_bench(folder, plant=None):
+    deck = bench_deck(BENCH, [".param vdd = 1.2", spice.models()], views(plant))
     output = spice.run(deck, str(folder))
     caps = {}
     for line in output.splitlines():
@@ -37,7 +31,7 @@ def run_bench(built, folder, plant=None):
     return spice.figures(output), caps
 
 
-def ramp_capacitance(built, folder, node):
+def ramp_capacitance(folder, node):
     # the ramp runs 10 mV in 1 ps, so the capacitive current swamps the change
     # of the channel current, and the standing current is taken off
     if node == "INP":
@@ -46,7 +40,7 @@ def ramp_capacitance(built, folder, node):
         ports, start = "g1 gbn 0 sup gbn 0", 1.2
     stop = start + 0.01 if node == "INP" else start - 0.01
     deck = "\n".join([
-        "* pair ramp check", spice.models(), views(built),
+        "* pair ramp check", spice.models(), views(),
         "vsup sup 0 1.2", "vbn gbn 0 0.75",
         "vramp g1 0 pwl(0 %g 1n %g 1.001n %g 2n %g)" % (start, start, stop, stop),
         "x1 %s pair_n_abba" % ports,
@@ -58,8 +52,8 @@ def ramp_capacitance(built, folder, node):
     return dict(spice.figures(spice.run(deck, str(folder))))["cap_ff"]
 
 
-def test_bench_prints_both_rows_for_every_cell(built, tmp_path):
-    figures, caps = run_bench(built, tmp_path)
+def test_bench_prints_both_rows_for_every_cell(tmp_path):
+    figures, caps = run_bench(tmp_path)
     names = [name for name, _ in figures]
     assert names.count("gate_cap_imbalance_pct") == 4
     assert names.count("drain_cap_imbalance_pct") == 4
@@ -68,18 +62,18 @@ def test_bench_prints_both_rows_for_every_cell(built, tmp_path):
         assert 1.0 < value < 100.0
 
 
-def test_gate_and_drain_capacitance_match_a_ramp(built, tmp_path):
-    _, caps = run_bench(built, tmp_path / "bench")
-    gate = ramp_capacitance(built, tmp_path / "gate", "INP")
-    drain = ramp_capacitance(built, tmp_path / "drain", "OUTN")
+def test_gate_and_drain_capacitance_match_a_ramp(tmp_path):
+    _, caps = run_bench(tmp_path / "bench")
+    gate = ramp_capacitance(tmp_path / "gate", "INP")
+    drain = ramp_capacitance(tmp_path / "drain", "OUTN")
     assert caps["na"][0] == pytest.approx(gate, rel=0.05)
     assert caps["na"][2] == pytest.approx(drain, rel=0.05)
 
 
 @pytest.mark.parametrize("node, index, other", [("INP", 0, 1), ("INN", 1, 0),
                                                  ("OUTN", 2, 3), ("OUTP", 3, 2)])
-def test_planted_capacitor_lands_on_its_own_net(built, tmp_path, node, index, other):
-    figures, caps = run_bench(built, tmp_path, plant=(node, "2f"))
+def test_planted_capacitor_lands_on_its_own_net(tmp_path, node, index, other):
+    figures, caps = run_bench(tmp_path, plant=(node, "2f"))
     values = caps["na"]
     assert values[index] - values[other] == pytest.approx(2.0, rel=0.02)
     row = "gate_cap_imbalance_pct" if index < 2 else "drain_cap_imbalance_pct"
@@ -94,7 +88,6 @@ def test_garbled_figure_fails():
 
 
 def test_missing_cell_fails(tmp_path):
-    lines = BENCH.read_text().splitlines()
-    deck = "\n".join([lines[0], ".param vdd = 1.2", spice.models()] + lines[1:]) + "\n"
+    deck = bench_deck(BENCH, [".param vdd = 1.2", spice.models()], "")
     with pytest.raises(spice.SimulationError):
         spice.run(deck, str(tmp_path))

@@ -7,7 +7,7 @@ import json
 import pytest
 
 from conftest import make_list
-from gmcells import devices, klayout_lvs
+from gmcells import devices
 from gmcells.resarray import ResistorArray
 from gmcells.verify import check_centroids
 
@@ -141,13 +141,3 @@ def test_json_declares_both_resistors_and_the_ring(built, cell):
         {"name": cell + ".B", "type": "rppd", "terminals": {"A": "RB1", "B": "RB2"}}]
     assert data["matched"] == [[cell + ".A", cell + ".B"]]
     assert [ring["name"] for ring in data["rings"]] == [cell + ".ring"]
-
-
-def test_dummies_left_out_of_the_cdl_fail_the_kit_deck(built, tmp_path):
-    # signoff's netgen drops shorted dummies, but the kit's deck keeps them
-    cell = "res_series2"
-    cdl = tmp_path / (cell + ".cdl")
-    lines = built("cdl", cell).read_text().splitlines(keepends=True)
-    cdl.write_text("".join(line for line in lines if " VSS VSS " not in line))
-    assert klayout_lvs.run(built("gds", cell), cdl, tmp_path / "run", cell) == (
-        False, "klayout lvs fail: %s: netlists don't match" % cell)

@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, make_list
+from conftest import ROOT, bench_deck, cell_views, make_list
 from gmcells import netlist, spice
 
 BENCH = ROOT / "cells" / "benches" / "resistors.sp"
@@ -16,28 +16,28 @@ UNITS = {"s2": 2.0, "s4": 4.0, "p2": 0.5}       # unit resistances in one resist
 PLANT = 6.0                                     # ohm, just past 0.5 % of res_series2
 
 
-def views(built, plant=None):
-    text = ""
-    for cell in CELLS.values():
-        body = built("spice", cell).read_text()
-        if plant and cell == "res_series2":
-            # the port moves outside and the planted resistor joins it to the array
-            port, value = plant
-            lines = body.splitlines()
-            index = [line.startswith(".subckt") for line in lines].index(True)
-            words = lines[index].split()
-            words[words.index(port)] = port + "_outside"
-            lines[index] = " ".join(words)
-            lines.insert(index + 1, "Rplant %s_outside %s %g" % (port, port, value))
-            body = "\n".join(lines) + "\n"
-        text += body
-    return text
+def outside(port, value):
+    """An edit that moves a port outside and joins it to the array through a resistor."""
+    def edit(body):
+        lines = body.splitlines()
+        index = [line.startswith(".subckt") for line in lines].index(True)
+        words = lines[index].split()
+        words[words.index(port)] = port + "_outside"
+        lines[index] = " ".join(words)
+        lines.insert(index + 1, "Rplant %s_outside %s %g" % (port, port, value))
+        return "\n".join(lines) + "\n"
+    return edit
 
 
-def run_bench(built, folder, plant=None, text=None):
-    lines = BENCH.read_text().splitlines()
-    deck = "\n".join([lines[0], ".param vdd = 1.2", spice.models(),
-                      views(built, plant) if text is None else text] + lines[1:]) + "\n"
+def views(plant=None):
+    if plant:
+        plant = ("res_series2", outside(*plant))
+    return cell_views(CELLS.values(), plant)
+
+
+def run_bench(folder, plant=None, text=None):
+    deck = bench_deck(BENCH, [".param vdd = 1.2", spice.models()],
+                      views(plant) if text is None else text)
     output = spice.run(deck, str(folder))
     ohms = {}
     for line in output.splitlines():
@@ -51,11 +51,8 @@ def run_bench(built, folder, plant=None, text=None):
 def runs(tmp_path_factory):
     cases = {"plain": None, "on A": ("RA1", PLANT), "on B": ("RB1", PLANT)}
     folder = tmp_path_factory.mktemp("bench")
-    built = lambda kind, cell: ROOT / "build" / kind / ("%s.%s" % (cell, kind))
-    for cell in CELLS.values():
-        assert built("spice", cell).is_file(), "%s is not built; run make first" % cell
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {name: pool.submit(run_bench, built, folder / name.replace(" ", "_"), plant)
+        jobs = {name: pool.submit(run_bench, folder / name.replace(" ", "_"), plant)
                 for name, plant in cases.items()}
     return {name: job.result() for name, job in jobs.items()}
 
@@ -97,18 +94,18 @@ def test_planted_resistor_reads_back(runs, case, sign):
         assert abs(value) < 1e-6
 
 
-def test_missing_cell_fails(built, tmp_path):
-    text = "".join(built("spice", cell).read_text() for cell in ("res_series2", "res_series4"))
+def test_missing_cell_fails(tmp_path):
+    text = cell_views(["res_series2", "res_series4"])
     with pytest.raises(spice.SimulationError):
-        run_bench(built, tmp_path, text=text)
+        run_bench(tmp_path, text=text)
 
 
-def test_open_resistor_fails(built, tmp_path):
+def test_open_resistor_fails(tmp_path):
     # RA of res_series2 left open: no current, so no ratio
-    text = views(built).replace("X2 RA1 A_1 ", "X2 RA1_open A_1 ", 1)
-    assert text != views(built)
+    text = views().replace("X2 RA1 A_1 ", "X2 RA1_open A_1 ", 1)
+    assert text != views()
     with pytest.raises(spice.SimulationError):
-        run_bench(built, tmp_path, text=text)
+        run_bench(tmp_path, text=text)
 
 
 @pytest.mark.parametrize("line", ["ratio_error_pct = nan", "ratio_error_pct = 1.2.3",

@@ -46,6 +46,25 @@ def four_bar_cdl(source, ring, directory):
     return path
 
 
+def without_dummy(source, directory):
+    """The CDL view with its last dummy (every terminal on one net) left out."""
+    lines = source.read_text().splitlines(keepends=True)
+    dummies = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0][0] not in "MRC" or words[0].startswith("RT"):
+            continue
+        terminals = words[1:4] if words[0][0] == "M" else words[1:3]
+        if len(set(terminals)) == 1:
+            dummies.append(index)
+    if not dummies:
+        raise ValueError("no dummy in %s" % source)
+    del lines[dummies[-1]]
+    path = directory / ("short_" + source.name)
+    path.write_text("".join(lines))
+    return path
+
+
 def empty_cdl(directory, text=""):
     path = directory / "empty.cdl"
     path.write_text(text)
