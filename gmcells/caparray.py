@@ -10,16 +10,11 @@ MIM_SPACE    = kit.rule("Mim_b")
 TRACK_OFFSET = round((route.PAD + route.MN_SPACE) / 2, 3)   # gap centre to a track
 BUS_PITCH    = 0.6                      # Metal3 buses under the bottom dummy row, um
 TIE_WIDTH    = 1.0                      # Metal5 from the dummy ring to the guard ring, um
-STEP         = 0.01                     # grid of the unit pitch, um
 
 # smallest unit whose PCell top plate holds two columns of Vmim, and so TM1.a
 MIN_SIZE = round(2 * kit.rule("TV1_a") + 2 * kit.rule("TV1_d") + 2 * kit.rule("Mim_d"), 3)
 
 LETTERS = "AB"
-
-
-def _up(value):
-    return round(-(-round(value, 6) // STEP) * STEP, 3)
 
 
 class CapacitorArray:
@@ -105,11 +100,12 @@ class CapacitorArray:
         self.strap_top = self.strap_bottom + route.TOP_VIA_M5_PAD
         self.via_y = (self.strap_bottom + self.strap_top) / 2
         self.tab_top = self.via_y + route.TOP_VIA_TM1_PAD / 2
-        self.pitch_y = _up(max(self.tab_top + route.TM1_SPACE - bottom,
-                               self.tab_top + kit.rule("Mim_e"),
-                               self.strap_top + route.MN_WIDE_SPACE + PLATE_MARGIN))
-        self.pitch_x = _up(max(right - left + route.TM1_SPACE, size + MIM_SPACE,
-                               size + 2 * PLATE_MARGIN + route.MN_WIDE_SPACE))
+        self.pitch_y = guardring.snap(max(self.tab_top + route.TM1_SPACE - bottom,
+                                          self.tab_top + kit.rule("Mim_e"),
+                                          self.strap_top + route.MN_WIDE_SPACE + PLATE_MARGIN),
+                                      True)
+        self.pitch_x = guardring.snap(max(right - left + route.TM1_SPACE, size + MIM_SPACE,
+                                          size + 2 * PLATE_MARGIN + route.MN_WIDE_SPACE), True)
         self.gap = (self.pitch_x - size) / 2
         return cell
 
@@ -161,12 +157,8 @@ class CapacitorArray:
         self._buses(top, core, letters, height, width)
 
         # guard ring, then the dummy ring's ties to its left and right sides
-        self.ring = guardring.GuardRing(self.name + ".ring", "ptap1",
-                                        guardring.clear_box(cell), self.ground)
-        self.ring.draw(layout, cell, top)
+        guardring.enclose(self, layout, cell, top, "ptap1", self.ground)
         self._ties(top, height, width)
-        self.devices += self.ring.devices
-        self.rings = self.ring.rings
         return self
 
     def _tap(self, top, letter, row, column):

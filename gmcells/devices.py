@@ -8,7 +8,6 @@ from gmcells import kit
 
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 TAP_MODELS = {"ptap1": "ptap1", "ntap1": "ntap1"}
-PASSIVE_MODELS = {"rppd": "rppd", "cmim": "cap_cmim"}
 
 _SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 

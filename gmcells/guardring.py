@@ -35,7 +35,7 @@ def clear_box(cell, clear=(0.0, 0.0)):
     return (middle_x - half_x, middle_y - half_y, middle_x + half_x, middle_y + half_y)
 
 
-def _snap(value, up):
+def snap(value, up):
     steps = value / STEP
     steps = math.ceil(steps - 1e-6) if up else math.floor(steps + 1e-6)
     return round(steps * STEP, 3)
@@ -57,7 +57,7 @@ class GuardRing:
         if x2 <= x1 or y2 <= y1:
             raise devices.ParameterError("ring box %r is empty" % (inner,))
         contact = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_c")
-        if width < contact - 1e-9 or abs(_snap(width, True) - width) > 1e-9:
+        if width < contact - 1e-9 or abs(snap(width, True) - width) > 1e-9:
             raise devices.ParameterError("ring width %g um must be at least %g um on the "
                                          "%g um step" % (width, contact, STEP))
         self.name = name
@@ -66,8 +66,8 @@ class GuardRing:
         self.width = width
         self.label = label
         self.body = KINDS[kind]["body"]
-        self.inner = self._fit((_snap(x1, False), _snap(y1, False),
-                                _snap(x2, True), _snap(y2, True)))
+        self.inner = self._fit((snap(x1, False), snap(y1, False),
+                                snap(x2, True), snap(y2, True)))
         x1, y1, x2, y2 = self.inner
         self.outer = (x1 - width, y1 - width, x2 + width, y2 + width)
         half = width / 2
@@ -84,7 +84,7 @@ class GuardRing:
             side = high - low + self.width
             pitches = math.ceil(side / CONT_PITCH - 1e-6)
             extra = round(pitches * CONT_PITCH - side, 3)
-            before = _snap(extra / 2, False)
+            before = snap(extra / 2, False)
             grown.append((round(low - before, 3), round(high + extra - before, 3)))
         return (grown[0][0], grown[1][0], grown[0][1], grown[1][1])
 
@@ -163,6 +163,17 @@ class GuardRing:
         return self
 
 
+def enclose(owner, layout, cell, drawer, kind, net, clear=(0.0, 0.0), label=True):
+    """Rings all that the owner's cell holds, as owner.ring named NAME.ring,
+    and adds the ring's tap device and declaration to the owner's."""
+    owner.ring = GuardRing(owner.name + ".ring", kind, clear_box(cell, clear), net,
+                           label=label)
+    owner.ring.draw(layout, cell, drawer)
+    owner.devices += owner.ring.devices
+    owner.rings = owner.ring.rings
+    return owner.ring
+
+
 # -----------------------------------------------------------------------------
 # Ring test cell
 # -----------------------------------------------------------------------------
@@ -226,13 +237,8 @@ class GuardedDevice:
 
         # ring around the device, or around the clear box if that is larger
         kind = "ptap1" if self.kind == "nmos" else "ntap1"
-        self.ring = GuardRing(self.name + ".ring", kind, clear_box(cell, self.clear),
-                              self.bulk)
-        self.ring.draw(layout, cell, top)
-
-        body = KINDS[kind]["body"]
         self.devices = [Device("1", devices.MOS_MODELS[self.kind],
-                               [drain, gate_net, source, body], dict(self.params))]
-        self.devices += self.ring.devices
-        self.rings = self.ring.rings
+                               [drain, gate_net, source, KINDS[kind]["body"]],
+                               dict(self.params))]
+        enclose(self, layout, cell, top, kind, self.bulk, self.clear)
         return self

@@ -14,24 +14,22 @@ class Device:
     kind: str = "mos"
 
 
+# parameters written for each kind of device, in order
+KEYS = {"mos": ("w", "l", "ng", "m"), "res": ("w", "l", "b", "m"), "cap": ("w", "l", "m")}
+
+
 def _params(params, keys):
     return " ".join("%s=%s" % (key, params[key]) for key in keys if key in params)
 
 
 def spice_line(device):
-    if device.kind == "mos":
-        return "X%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
-                                 _params(device.params, ("w", "l", "ng", "m")))
     if device.kind == "tap":
         return ("X%s %s %s R=%.6g %s" % (device.name, " ".join(device.pins), device.model,
                                          tap_resistance(device),
                                          _params(device.params, ("w", "l")))).rstrip()
-    if device.kind == "res":
+    if device.kind in KEYS:
         return "X%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
-                                 _params(device.params, ("w", "l", "b", "m")))
-    if device.kind == "cap":
-        return "X%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
-                                 _params(device.params, ("w", "l", "m")))
+                                 _params(device.params, KEYS[device.kind]))
     raise ValueError("unknown device kind %r" % device.kind)
 
 
@@ -79,9 +77,10 @@ def resistance(device):
 
 def cdl_line(device):
     # the kit's LVS reader takes MOS as M cards and taps as R cards with A and P
-    if device.kind == "mos":
-        return "M%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
-                                 _params(device.params, ("w", "l", "ng", "m")))
+    if device.kind in ("mos", "cap"):
+        return "%s%s %s %s %s" % ("M" if device.kind == "mos" else "C", device.name,
+                                  " ".join(device.pins), device.model,
+                                  _params(device.params, KEYS[device.kind]))
     if device.kind == "tap":
         area, perimeter = tap_geometry(device)
         return "R%s %s %s A=%.10gp P=%.10gu" % (device.name, " ".join(device.pins),
@@ -92,10 +91,7 @@ def cdl_line(device):
         first, second, body = device.pins
         return "R%s %s %s %.6g $SUB=%s $[%s] %s" % (device.name, first, second,
                                                    resistance(device), body, device.model,
-                                                   _params(device.params, ("w", "l", "b", "m")))
-    if device.kind == "cap":
-        return "C%s %s %s %s" % (device.name, " ".join(device.pins), device.model,
-                                 _params(device.params, ("w", "l", "m")))
+                                                   _params(device.params, KEYS["res"]))
     raise ValueError("unknown device kind %r" % device.kind)
 
 

@@ -184,11 +184,7 @@ class ResistorArray:
                 top.label("Metal2", track.net, track.label * pitch + self.w / 2, y)
 
         # ring round the array, then the dummies tied to its left and right sides
-        self.ring = guardring.GuardRing(self.name + ".ring", "ptap1",
-                                        guardring.clear_box(cell), self.bulk)
-        self.ring.draw(layout, cell, top)
-        self.devices += self.ring.devices
-        self.rings = self.ring.rings
+        guardring.enclose(self, layout, cell, top, "ptap1", self.bulk)
         last_left = (self.dummies - 1) * pitch
         first_right = (len(self.row) - self.dummies) * pitch
         for x1, y1, x2, y2 in self.pads.values():

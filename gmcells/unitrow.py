@@ -128,17 +128,12 @@ class UnitRow:
                 top.box("Metal3.drawing", bus - route.PAD / 2, min(ys) - route.PAD / 2,
                         bus + route.PAD / 2, max(ys) + route.PAD / 2)
 
-    def _ring(self, layout, cell, top, rows, xs, finger, bulk_tracks, first, last,
-              label_at=0):
+    def _ring(self, layout, cell, top, rows, xs, finger, bulk_tracks, first, last):
         """Ring around all that is drawn, with the dummies and the bulk tracks
         tied to its left and right sides, so that an open top side leaves
         them tied."""
         kind = "ptap1" if self.kind == "nmos" else "ntap1"
-        self.ring = guardring.GuardRing(self.name + ".ring", kind, guardring.clear_box(cell),
-                                        self.bulk, label=False)
-        self.ring.draw(layout, cell, top)
-        self.devices += self.ring.devices
-        self.rings = self.ring.rings
+        guardring.enclose(self, layout, cell, top, kind, self.bulk, label=False)
 
         left, right = self.ring.centre[0], self.ring.centre[2]
         for direction, anchor in rows:
@@ -151,5 +146,5 @@ class UnitRow:
             top.via1(right, y)
             top.box("Metal2.drawing", left - route.PAD / 2, y - route.TRACK / 2,
                     right + route.PAD / 2, y + route.TRACK / 2)
-            if index == label_at:
+            if index == 0:
                 top.label("Metal2", self.bulk, (first + last) / 2, y)

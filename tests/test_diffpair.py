@@ -47,10 +47,13 @@ def test_every_pair_has_matched_groups():
     assert set(CELLS) <= set(make_list("print-matched"))
 
 
-@pytest.mark.parametrize("cell", make_list("print-matched"))
-def test_built_cell_passes_the_centroid_check(built, cell):
+@pytest.mark.parametrize("cell, gates", [("pair_n_abba", 4), ("pair_n_cross", 8),
+                                         ("pair_n_short", 16), ("pair_p_abba", 4)])
+def test_built_cell_passes_the_centroid_check(built, cell, gates):
+    # each device has two units of two gates a row, or of four in pair_n_short
     result = check_centroids(str(built("gds", cell)), str(built("json", cell)))
     assert result.code == 0, result.lines
+    assert result.counts == {cell + ".A": gates, cell + ".B": gates}
 
 
 @pytest.mark.parametrize("cell, dummies, units", [("pair_n_abba", 2, 4),
