@@ -15,20 +15,37 @@ CAPACITORS := cap_2x2 cap_4x4
 CELLS      := $(PAIRS) $(RINGS) $(MIRRORS) $(RESISTORS) $(CAPACITORS)
 MATCHED    := $(PAIRS) $(MIRRORS) $(RESISTORS) $(CAPACITORS)
 LIBRARY    := $(wildcard gmcells/*.py)
+SCHEMATIC  := blocks/gmr_amp/gmr_amp.sch
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM     := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 # -----------------------------------------------------------------------------
 # Layouts and views
 # -----------------------------------------------------------------------------
 
-all: cells
+all: cells block
 
 cells: $(CELLS:%=build/gds/%.gds)
+
+block: build/gmr_amp/gmr_amp.spice build/gmr_amp/gmr_amp.cdl
 
 # The kit's PCell library writes its preprocessed modules under one fixed name
 # in the temporary folder, so each klayout run is given a folder of its own.
 build/gds/%.gds: cells/%.py $(LIBRARY)
 	mkdir -p build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz -rd out=build -r $<
+
+# xschem keeps its undo buffer in memory, so that two netlists can be written
+# at once, and a netlist without the block's subcircuit is removed
+build/gmr_amp/gmr_amp.spice: $(SCHEMATIC)
+	mkdir -p $(HOME)/.xschem $(@D)
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
+	grep -q '^\.subckt gmr_amp ' $@ || { rm -f $@; exit 1; }
+
+build/gmr_amp/gmr_amp.cdl: $(SCHEMATIC)
+	mkdir -p $(HOME)/.xschem $(@D)
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' -o $(@D) -N $(@F) $<
+	grep -q '^\.subckt gmr_amp ' $@ || { rm -f $@; exit 1; }
 
 print-cells:
 	@echo $(CELLS)
@@ -70,4 +87,4 @@ sizing-reduced:
 clean:
 	rm -rf build
 
-.PHONY: all cells print-cells print-matched verify test signoff sizing sizing-reduced clean
+.PHONY: all cells block print-cells print-matched verify test signoff sizing sizing-reduced clean

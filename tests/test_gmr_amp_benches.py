@@ -1,0 +1,120 @@
+# =============================================================================
+# test_gmr_amp_benches.py : gmr_amp benches on a behavioural amplifier
+# =============================================================================
+
+import re
+import shutil
+
+import pytest
+
+from conftest import ROOT
+from gmcells import spice
+
+BENCHES = ROOT / "blocks" / "gmr_amp" / "benches"
+IDEAL   = ROOT / "tests" / "cases" / "gmr_amp_ideal.sp"
+LEVELS  = [-0.1 + 0.01 * index for index in range(21)]
+
+
+def ideal(**values):
+    text = IDEAL.read_text()
+    for name, value in values.items():
+        text, count = re.subn(r"\b%s = \S+" % name, "%s = %r" % (name, value), text, count=1)
+        assert count == 1, name
+    return text
+
+
+def run(bench, folder, dut, temp=27, vdd=1.2):
+    """One bench with the given amplifier at one temperature and supply."""
+    for fragment in BENCHES.glob("*.inc"):
+        shutil.copy(fragment, folder)
+    title, _, body = (BENCHES / bench).read_text().partition("\n")
+    deck = "\n".join([title, ".param vdd = %g" % vdd, ".temp %g" % temp, dut, body])
+    return dict(spice.figures(spice.run(deck, str(folder))))
+
+
+def fit(gain, cubic):
+    """Best-fit slope and deviation of the staircase, by hand."""
+    outputs = [gain * level + cubic * level ** 3 for level in LEVELS]
+    slope = sum(x * y for x, y in zip(LEVELS, outputs)) / sum(x * x for x in LEVELS)
+    deviation = max(abs(y - slope * x) for x, y in zip(LEVELS, outputs))
+    return slope, 100 * deviation / (max(outputs) - min(outputs))
+
+
+# -----------------------------------------------------------------------------
+# Trim search
+# -----------------------------------------------------------------------------
+
+# gain0 with a step of 0.05 V/V a code: the code kept and why
+SEARCH = [
+    (3.63,   7,  "7 lies 0.02 below 4, 8 lies 0.03 above"),
+    (3.62,   8,  "7 lies 0.03 below 4, 8 lies 0.02 above"),
+    (3.626,  7,  "just past the midpoint of 7 and 8, on the lower side"),
+    (3.624,  8,  "just past the midpoint of 7 and 8, on the upper side"),
+    (4.5,    0,  "every code above 4"),
+    (2.0,    15, "every code below 4"),
+]
+
+
+@pytest.mark.parametrize("gain0, code, reason", SEARCH, ids=[case[2] for case in SEARCH])
+def test_search_keeps_the_code_closest_to_4(tmp_path, gain0, code, reason):
+    figures = run("trim.sp", tmp_path, ideal(gain0=gain0))
+    assert figures["trim_code"] == code
+    assert figures["gain_vv"] == pytest.approx(gain0 + 0.05 * code, abs=1e-6)
+
+
+def test_search_runs_at_27_C_and_1_2_V(tmp_path):
+    # a gain that depends on temperature and supply is trimmed at 27 C, 1.2 V
+    figures = run("trim.sp", tmp_path, ideal(gain0=3.63, tc=0.01, sc=1.0), temp=100, vdd=1.08)
+    assert figures["trim_code"] == 7
+    assert figures["gain_vv"] == pytest.approx(3.98, abs=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Drift, linearity and supply against hand values
+# -----------------------------------------------------------------------------
+
+def test_drift_against_hand_value(tmp_path):
+    figures = run("drift.sp", tmp_path, ideal(gain0=3.6, tc=1e-3, sc=0.05), temp=100, vdd=1.08)
+    assert figures["trim_code"] == 8
+    assert figures["drift_pct"] == pytest.approx(100 * (1.073 * 0.994 - 1), abs=1e-4)
+
+
+def test_drift_sense_at_cold(tmp_path):
+    figures = run("drift.sp", tmp_path, ideal(gain0=3.6, tc=1e-3), temp=-20)
+    assert figures["drift_pct"] == pytest.approx(-4.7, abs=1e-4)
+
+
+def test_linearity_against_hand_fit(tmp_path):
+    # the cubic term takes 0.1316 V/V off the slope, so the search keeps 11
+    figures = run("linearity.sp", tmp_path, ideal(gain0=3.6, cubic=-20.0))
+    slope, deviation = fit(3.6 + 0.05 * 11, -20.0)
+    assert figures["trim_code"] == 11
+    assert figures["gain_vv"] == pytest.approx(slope, rel=1e-5)
+    assert figures["deviation_pct"] == pytest.approx(deviation, rel=1e-3)
+    assert figures["switch_drop_mv"] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_linearity_of_a_straight_line_is_zero(tmp_path):
+    figures = run("linearity.sp", tmp_path, ideal(gain0=3.6))
+    assert abs(figures["deviation_pct"]) < 1e-4
+
+
+def test_supply_against_hand_value(tmp_path):
+    # 110 uA in the resistor at 1.32 V, and 200 uA for half of each period
+    figures = run("supply.sp", tmp_path, ideal(gain0=3.6), vdd=1.32)
+    assert figures["idd_avg_ua"] == pytest.approx(110 + 100, rel=5e-3)
+
+
+# -----------------------------------------------------------------------------
+# Broken inputs
+# -----------------------------------------------------------------------------
+
+def test_bench_without_amplifier_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run("trim.sp", tmp_path, "")
+
+
+def test_flat_output_fails(tmp_path):
+    # no swing: the deviation is 0 / 0, which must not read as a number
+    with pytest.raises(spice.SimulationError):
+        run("linearity.sp", tmp_path, ideal(gain0=0.0, gainstep=0.0))

@@ -172,6 +172,7 @@ The library and its flow need the tools below on PATH, except the PDK, which mus
 | Tool       | Version | Used for                                         |
 |------------|---------|--------------------------------------------------|
 | KLayout    | 0.30    | drawing the test cells, the kit's LVS deck       |
+| xschem     | 3.4     | the gmr_amp schematic and its netlists           |
 | IHP SG13G2 |         | PDK in `$PDK_ROOT/ihp-sg13g2`                    |
 | Python     | 3.11    | the `gmcells` package, with the `klayout` module |
 | ngspice    | 45      | benches, with `PDK=ihp-sg13g2`                   |
@@ -200,7 +201,7 @@ make all signoff
 bash .ci/run
 ```
 
-`make all signoff` is the main job. It builds every layout and netlist and then runs `signoff` on `signoff/gmcells.toml` and `signoff/gmr_amp.toml`. The build needs only KLayout and the PDK, so no Python environment has to be set up for it. The fault runs of `signoff` call `make verify`, which uses the machine's `python3` with its `klayout` module. Make stops after the first signoff run that exits non-zero.
+`make all signoff` is the main job. It builds every layout and netlist and then runs `signoff` on `signoff/gmcells.toml` and `signoff/gmr_amp.toml`. The build needs only KLayout, xschem and the PDK, so no Python environment has to be set up for it. xschem is given a folder `$HOME/.xschem` of its own if there is none. The fault runs of `signoff` call `make verify`, which uses the machine's `python3` with its `klayout` module. Make stops after the first signoff run that exits non-zero.
 
 `bash .ci/run` is the test command, and CI runs it as it is. It installs any missing Debian package it uses (`make`, `coreutils`), and stops with a message when a tool that no registry provides is missing. It then creates `build/venv` from `$PYTHON_EXE` with the system site packages, so that the machine's `klayout` module is used, and installs the package with its `test` extra. The steps that follow are listed in the table.
 
@@ -208,6 +209,7 @@ bash .ci/run
 |---------|--------------------------------------------|-----------------------------------------------|
 | Build   | `make all PYTHON=build/venv/bin/python`    | exit code 0                                   |
 | Tests   | `build/venv/bin/python -m pytest -q tests` | exit code 0 (no tests collected is a failure) |
+| Benches | `signoff sim signoff/gmr_amp.toml BENCH --schematic --corner tt`, once for each row bench | exit code 0, its time printed |
 | Signoff | `signoff run signoff/gmcells.toml`         | exit code 0 and a last line of PASS or OPEN   |
 | Signoff | `signoff run signoff/gmr_amp.toml`         | exit code 0 and a last line of PASS or OPEN   |
 
@@ -226,7 +228,33 @@ The sizing study (`gmcells.sizing`) decides, before any schematic exists, whethe
 
 Both use every core unless `SIZING_WORKERS` says otherwise, each ngspice run with one thread. The tests run the reduced form.
 
-## 8. Repository layout
+## 8. gmr_amp on the schematic
+
+The first attempt of gmr_amp is the schematic `blocks/gmr_amp/gmr_amp.sch`, drawn in xschem with the kit's `sg13g2_pr` symbols. It holds the flipped-voltage-follower squarer with its drains gated by CLK through bootstrapped NMOS switches, rppd loads to VDD, the constant-gm core with its start-up branch, the cascoded PMOS follower sources with the 4-bit trim, and the feed-forward capacitors from CLK to the shunt gates. Every device is a kit device. The circuit, its sizes and every figure are given in `doc/attempts.rst` section 1.
+
+`make block` writes two netlists with xschem and the kit's `xschemrc`: `build/gmr_amp/gmr_amp.spice` for simulation and `build/gmr_amp/gmr_amp.cdl` in LVS form. The ports are listed below.
+
+| Port           | Direction | Description                           |
+|----------------|-----------|---------------------------------------|
+| VDD, VSS       | supply    | 1.2 V and ground                      |
+| INP, INN       | input     | differential input                    |
+| OUTP, OUTN     | output    | differential output                   |
+| CLK            | input     | amplify while high                    |
+| TRIM3 to TRIM0 | input     | trim code, TRIM3 the most significant |
+
+The benches in `blocks/gmr_amp/benches/` are plain ngspice decks that `signoff/gmr_amp.toml` runs at every corner and condition of the specification. Until the layout exists, signoff holds each row on the schematic. Each bench first searches the trim code at 27 C and 1.2 V (`search.inc`: four binary steps, then the kept code against its upper neighbour), and then returns to the run's temperature and supply. A gain is the slope of the best-fit line through a staircase of 21 input levels from -100 to +100 mV, each held 2 ns under one long CLK-high phase (`staircase.inc`), because the bootstrapped switches need a clock edge and a DC sweep cannot charge them.
+
+| Bench       | Prints                                                                 | Row              |
+|-------------|------------------------------------------------------------------------|------------------|
+| `trim`      | `trim_code`, `gain_vv` at 27 C and 1.2 V                               | gain_after_trim  |
+| `drift`     | `gain_vv` and `drift_pct` at the run's temperature and supply          | gain_drift       |
+| `linearity` | `deviation_pct`, and `switch_drop_mv` of the OUTN switch at +100 mV    | linearity        |
+| `supply`    | `idd_avg_ua` over 10 periods of a 100 MHz CLK, input toggling          | supply_current   |
+| `headroom`  | VDS - VDSsat of the signal path at +100 mV, VOV0 at 0 mV               | none, on demand  |
+
+The headroom bench reads devices by their schematic names, so it runs only with `signoff sim signoff/gmr_amp.toml headroom --schematic`. The tests run the four row benches on a behavioural amplifier (`tests/cases/gmr_amp_ideal.sp`) against hand values, and compare the trim search on the schematic at tt with all 16 codes stepped in one run.
+
+## 9. Repository layout
 
 The repository is organised as follows. Everything under `build/` is generated.
 
@@ -237,6 +265,7 @@ The repository is organised as follows. Everything under `build/` is generated.
 | `gmcells/sizing/` | sizing study of gmr_amp (`python3 -m gmcells.sizing`)          |
 | `cells/`          | test cell scripts, one per cell                                |
 | `cells/benches/`  | ngspice benches run by `signoff` on the extracted cells        |
+| `blocks/gmr_amp/` | gmr_amp schematic and its benches                              |
 | `signoff/`        | `signoff` configurations, limits and the pending list          |
 | `tests/`          | pytest cases                                                   |
 | `tests/cases/`    | generators of small layouts for the tests                      |
