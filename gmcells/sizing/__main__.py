@@ -28,8 +28,10 @@ def main(arguments=None):
     pathlib.Path(options.out).parent.mkdir(parents=True, exist_ok=True)
     pathlib.Path(options.out).write_text(text)
     best = study.best
-    print("sizing: %d candidates, %d ngspice runs, smallest margin %.2f (%s)"
-          % (len(study.found) + len(study.fallback) + len(study.failed), study.runs, best.margin,
+    print("sizing: %d candidates, %d ngspice runs, the pick fails %d of %d conditions, "
+          "shortfall %.2f, smallest margin %.2f (%s)"
+          % (len(study.found) + len(study.fallback) + len(study.failed), study.runs,
+             len(best.failing), len(best.rows), best.shortfall, best.margin,
              report.smallest_margin_name(best)))
     return 0
 

@@ -10,6 +10,8 @@ BASE   = 32         # trim base leg, units
 LEGS   = (1, 2, 4, 8)
 NOMINAL_CODE = 8
 SINK   = 2          # level-shift sink, in core diodes
+SWITCH_L  = 0.13    # um, drain switch
+BOOTSTRAP = 0.9     # switch gate over its source, of VDD
 
 
 SQUARER     = "squarer"         # the plan's squarer of two followers
@@ -20,25 +22,30 @@ DEGENERATED = "degenerated"     # fallback 6, followers across RS
 class Sizes:
     """Free choices of the study, lengths and widths in um. The squarer's
     length is also the follower's."""
-    transconductor: str = SQUARER
-    squarer_l:   float = 0.13
-    squarer_w:   float = 10.0
-    follower_w:  float = 0.0        # 0 gives a quarter of the squarer's width
-    shunt_w:     float = 20.0
-    shunt_l:     float = 0.13
-    output_w:    float = 1.0        # output mirror unit, degenerated pair only
-    degeneration: int  = 0          # RS, rppd units in series
-    load_series: int   = 2          # RL, rppd units in series
-    load_shunt:  int   = 1          #     and in parallel
-    core_l:      float = 0.13
-    core_w:      float = 0.6        # M1; M2 is K of these
-    ratio:       int   = 4          # K
-    bias_series: int   = 12         # RB, rppd units in series
-    mirror_l:    float = 1.0        # PMOS mirror and trim legs
-    mirror_w:    float = 2.0        # one unit
-    core_units:  int   = 10         # PMOS units in each core branch
-    cascode:     int   = 0          # self-cascode of core and legs, top width ratio
-    shift:       int   = 0          # level shift, rppd units in series, 0 for none
+    transconductor: str   = SQUARER
+    squarer_l:      float = 0.13
+    squarer_w:      float = 10.0
+    follower_w:     float = 0.0          # 0 gives a quarter of the squarer's width
+    shunt_w:        float = 20.0
+    shunt_l:        float = 0.13
+    output_w:       float = 1.0          # output mirror unit, degenerated pair only
+    degeneration:   int   = 0            # RS, rppd units in series
+    load_series:    int   = 2            # RL, rppd units in series
+    load_shunt:     int   = 1            #     and in parallel
+    core_l:         float = 0.13
+    core_w:         float = 0.6          # M1; M2 is K of these
+    ratio:          int   = 4            # K
+    bias_series:    int   = 12           # RB, rppd units in series
+    mirror_l:       float = 1.0          # PMOS mirror and trim legs
+    mirror_w:       float = 2.0          # one unit
+    core_units:     int   = 10           # PMOS units in each core branch
+    cascode:        int   = 0            # self-cascode of core and legs, top width ratio
+    shift:          int   = 0            # level shift, rppd units in series, 0 for none
+    switch_w:       float = 20.0         # drain switch, L 0.13
+    leg_cascode_l:  float = 0.5          # PMOS cascode of each leg, a mirror unit wide
+    # The PC diode is one unit at half the mirror's length, because at four
+    # times that length PC falls so far that the leg cascodes sit in triode.
+    bias_diode_l:   float = 0.5          # PMOS diode that sets PC, one unit wide
 
     @property
     def follower(self):
@@ -100,6 +107,12 @@ def core(sizes):
     ]
     lines += resistor("rb", "rb", "0", s.bias_series)
 
+    # cascode bias PC, a PMOS diode on a copy of the core's diode
+    lines += [
+        pmos("mpc", "pc", "pc", "vdd", s.mirror_w, s.bias_diode_l),
+        nmos("mnc", "pc", "n1", "0", s.core_w, s.core_l, top=top),
+    ]
+
     # start-up: a weak PMOS lifts SU, which pulls PB down until the diode M1
     # conducts and takes SU down again
     lines += [
@@ -111,25 +124,31 @@ def core(sizes):
 
 
 def leg(side, sizes):
-    """PMOS source of one follower, its trim legs and the steering switch.
-    With the degenerated pair the trim moves to the output mirror, and the
-    follower source is one leg at the nominal code."""
+    """PMOS source of one follower and its trim legs, each over a cascode
+    on PC. With the degenerated pair the trim moves to the output mirror, and
+    the follower source is one leg at the nominal code."""
     s, lines = sizes, []
     switch_w = s.mirror_w * 2
     weights = (BASE,) + LEGS if s.transconductor == SQUARER else (trim_units(NOMINAL_CODE),)
     for index, weight in enumerate(weights):
         name = "%s%d" % (side, index)
-        top = "l%s" % name
-        lines.append(pmos("ml" + name, top, "pb", "vdd", s.mirror_w, s.mirror_l, weight,
+        drain = "f" + side if index == 0 else "c" + name
+        lines.append(pmos("ml" + name, "l" + name, "pb", "vdd", s.mirror_w, s.mirror_l, weight,
                           top=s.cascode))
-        if index == 0:
-            lines.append("vb%s %s t%s 0" % (name, top, side))
-        else:
+        lines.append(pmos("mc" + name, drain, "pc", "l" + name, s.mirror_w, s.leg_cascode_l,
+                          weight))
+        if index:
             # trim switch, gate driven from a source referred to VDD
-            lines.append(pmos("mt" + name, "t" + side, "g%d" % (index - 1), top,
+            lines.append(pmos("mt" + name, "f" + side, "g%d" % (index - 1), drain,
                               switch_w, 0.13, weight))
-    lines.append(pmos("mw" + side, "f" + side, "0", "t" + side, switch_w * 8, 0.13))
     return lines
+
+
+def drain_switch(side, sizes):
+    """Switch from the load to the squarer's drain, closed while v(clk) is 1."""
+    # gate held 0.9 VDD over the source, in place of a cap_cmim precharged to VDD
+    return [nmos("md" + side, "out" + side, "bs" + side, "d" + side, sizes.switch_w, SWITCH_L),
+            "bbs%s bs%s 0 v = v(clk) * (v(d%s) + %g * v(vdd))" % (side, side, side, BOOTSTRAP)]
 
 
 def half(side, other, sizes):
@@ -153,7 +172,7 @@ def half(side, other, sizes):
         nmos("ms" + side, "x" + side, gate, "0", s.shunt_w, s.shunt_l),
     ]
     if s.transconductor == SQUARER:
-        lines.append(nmos("ma" + side, "out" + other, "in" + side, "x" + other,
+        lines.append(nmos("ma" + side, "d" + other, "in" + side, "x" + other,
                           s.squarer_w, s.squarer_l))
     else:
         # output mirror of the shunt device, trimmed in binary legs. A
@@ -162,13 +181,14 @@ def half(side, other, sizes):
         for index, weight in enumerate((BASE,) + LEGS):
             name = "mo%s%d" % (side, index)
             if index == 0:
-                lines.append(nmos(name, "out" + side, gate, "0", s.output_w,
+                lines.append(nmos(name, "d" + side, gate, "0", s.output_w,
                                   s.shunt_l, weight))
             else:
                 lines.append(nmos(name, name + "_d", gate, "0", s.output_w,
                                   s.shunt_l, weight))
-                lines.append(nmos("mr%s%d" % (side, index), "out" + side, "h%d" % (index - 1),
+                lines.append(nmos("mr%s%d" % (side, index), "d" + side, "h%d" % (index - 1),
                                   name + "_d", s.output_w * 2, 0.13, weight))
+    lines += drain_switch(side, s)
     lines.append("vl%s vdd rt%s 0" % (side, side))
     lines += resistor("rl" + side, "rt" + side, "out" + side, s.load_series, s.load_shunt)
     return lines
@@ -177,13 +197,15 @@ def half(side, other, sizes):
 def netlist(sizes):
     """Bias core and both halves, with inputs INP, INN and outputs OUTP, OUTN.
 
-    MA's gate is on INP and its source on XN, so its drain is OUTN, and a
-    positive input lowers OUTN."""
+    MA's gate is on INP and its source on XN, so its drain DN reaches OUTN
+    through the switch MDN, and a positive input lowers OUTN. CLK at 1 closes
+    both drain switches and at 0 opens them."""
     lines = core(sizes) + half("p", "n", sizes) + half("n", "p", sizes)
     if sizes.transconductor == DEGENERATED:
         lines += resistor("rs", "xp", "xn", sizes.degeneration)
     lines += ["vg%d g%d vdd 0" % (index, index) for index in range(len(LEGS))]
     lines += ["vh%d h%d 0 0" % (index, index) for index in range(len(LEGS))]
+    lines.append("vclk clk 0 1")
     return lines
 
 
@@ -194,14 +216,16 @@ def netlist(sizes):
 STEP     = 0.01     # V, differential input step
 SPAN     = 0.1      # V, full scale
 MARGINS  = {        # device: high and low terminal at vd = +full scale
-    "map":  ("outn", "xn"),     # squarer device, loaded side
-    "mon0": ("outn", "0"),      # output mirror, loaded side
+    "map":  ("dn", "xn"),       # squarer device, loaded side, behind its switch
+    "mon0": ("dn", "0"),        # output mirror, loaded side
     "msn":  ("xn", "0"),        # shunt device, low side
     "mfp":  ("fp", "xp"),       # follower, rising side
     "mfn":  ("fn", "xn"),       # follower, falling side
-    "mlp0": ("vdd", "lp0"),     # follower source, source to drain
+    "mln0": ("vdd", "ln0"),     # follower source, falling side, source to drain
+    "mcn0": ("ln0", "fn"),      # its cascode
 }
 OUTPUT   = {SQUARER: "map", DEGENERATED: "mon0"}
+SWITCH   = ("mdn", "outn", "dn")    # drain switch of the loaded side, drain and source
 
 
 def margins(sizes):
@@ -213,7 +237,7 @@ def terminals(name, sizes):
     """Terminals of a margin. A self-cascode is judged by its upper device,
     because the lower one is meant to sit near the edge of saturation."""
     high, low = MARGINS[name]
-    if name == "mlp0" and sizes.cascode:
+    if name == "mln0" and sizes.cascode:
         return name + "_m", low
     return high, low
 
@@ -234,11 +258,13 @@ class Condition:
 
 FIGURES = ("gain", "dev", "ib", "ia", "gm", "ov", "icore", "x", "idd0", "outrest", "cout", "gml",
            "gms",
-           "idd", "xhigh", "xlow", "outlow", "weak")
+           "idd", "xhigh", "xlow", "outlow", "weak", "drop", "gated")
 
 
 def figures(sizes):
     return FIGURES + tuple("sat_" + name for name in margins(sizes))
+
+
 AREA_CAPACITANCE = 0.09e-15     # F/um2, rppd body to substrate, from the model card
 
 
@@ -250,8 +276,9 @@ def load_capacitance(sizes):
 
 def device(name):
     """Operating-point vector prefix of a device. The follower sources (ml)
-    are the only PMOS devices that the testbench reads."""
-    kind = "pmos" if name.startswith("ml") else "nmos"
+    and their cascodes (mc) are the only PMOS devices that the testbench
+    reads."""
+    kind = "pmos" if name.startswith(("ml", "mc")) else "nmos"
     return "@n.x%s.nsg13_lv_%s" % (name, kind)
 
 
@@ -276,10 +303,10 @@ def control(condition, sizes):
             "print gain_%s dev_%s" % (key, key),
         ]
     if c.point:
-        output = OUTPUT[sizes.transconductor]
         # gm and overdrive of the squarer device, or of the follower when
         # the followers drive RS
         active = "map" if sizes.transconductor == SQUARER else "mfp"
+        switch, drain, source = SWITCH
         lines += ["alter vd dc=0", "op",
                   "let ib_%s = %s[ids]" % (key, device("mfp")),
                   "let ia_%s = i(vln)" % key,
@@ -290,7 +317,7 @@ def control(condition, sizes):
                   "let idd0_%s = -i(vvdd)" % key,
                   "let outrest_%s = v(outn)" % key,
                   "let cout_%s = %s[cjd] + abs(%s[cdd]) + %g" % (
-                      key, device(output), device(output), load_capacitance(sizes)),
+                      key, device(switch), device(switch), load_capacitance(sizes)),
                   "let gml_%s = abs(%s[gm] / %s[ids])" % (key, device(leg_device), device(leg_device)),
                   "let gms_%s = abs(%s[gm] / %s[ids])" % (key, device("msp"), device("msp")),
                   "print ib_%s ia_%s gm_%s ov_%s icore_%s x_%s idd0_%s outrest_%s cout_%s gml_%s"
@@ -300,15 +327,21 @@ def control(condition, sizes):
                   "let xhigh_%s = v(xp)" % key,
                   "let xlow_%s = v(xn)" % key,
                   "let outlow_%s = v(outn)" % key,
-                  "let weak_%s = %s[ids] / %s[ids]" % (key, device("msp"), device("mfp"))]
-        names = ["idd", "xhigh", "xlow", "outlow", "weak"]
+                  "let weak_%s = %s[ids] / %s[ids]" % (key, device("msp"), device("mfp")),
+                  "let drop_%s = v(%s) - v(%s)" % (key, drain, source)]
+        names = ["idd", "xhigh", "xlow", "outlow", "weak", "drop"]
         for name in margins(sizes):
             voltage = "v(%s) - v(%s)" % terminals(name, sizes)
             voltage = voltage.replace("v(0)", "0")
             lines.append("let sat_%s_%s = %s - %s[vdss]" % (name, key, voltage, device(name)))
             names.append("sat_" + name)
         lines.append("print " + " ".join("%s_%s" % (name, key) for name in names))
-        lines.append("alter vd dc=0")
+
+        # drain switches open: bias, followers and trim legs alone
+        lines += ["alter vd dc=0", "alter vclk dc=0", "op",
+                  "let gated_%s = -i(vvdd)" % key,
+                  "print gated_%s" % key,
+                  "alter vclk dc=1"]
     return lines
 
 

@@ -30,19 +30,25 @@ REASONS = {
 }
 
 
+def summary(candidate, count):
+    return ("%d candidates. The best fails %d of %d conditions with a shortfall of %.2f, "
+            "and its smallest margin is %+.2f (%s)."
+            % (count, len(candidate.failing), len(candidate.rows), candidate.shortfall,
+               candidate.margin, smallest_margin_name(candidate)))
+
+
 def fallbacks(result):
     """State of each fallback of the plan, in its order."""
-    def summary(candidate, count):
-        failing = sum(1 for row in candidate.rows if not row.holds)
-        return ("%d candidates. The best has a smallest margin of %+.2f (%s) and fails %d "
-                "of %d conditions." % (count, candidate.margin, smallest_margin_name(candidate),
-                                       failing, len(candidate.rows)))
     short = result.best_at(0.13)
-    rows = [["1", "shorter squarer devices",
-             "Part of the search at 0.13 um, the kit's shortest lv length. " +
-             (summary(short, sum(1 for candidate in result.found
-                                 if candidate.choice["squarer_l"] == 0.13))
-              if short else "No candidate at 0.13 um.")],
+    if short:
+        state = ("Part of the search at 0.13 um, the kit's shortest lv length. "
+                 + summary(short, sum(1 for candidate in result.found
+                                      if candidate.choice["squarer_l"] == 0.13)))
+    elif not result.reduced and 0.13 in study.LEFT_OUT.get("squarer_l", ()):
+        state = "Left out of this search at 0.13 um, for its offset (section 6)."
+    else:
+        state = "No candidate at 0.13 um."
+    rows = [["1", "shorter squarer devices", state],
             ["2", "PMOS sources for part of the load current", REASONS[2]],
             ["3", "VC - VTH(T) bias with a replica", REASONS[3]],
             ["4", "PMOS beta multiplier with cascoded mirrors", REASONS[4]],
@@ -162,9 +168,9 @@ def describe(choice):
     cascode = "self-cascode x%d" % choice["cascode"] if choice["cascode"] else "no cascode"
     shift = "shift %d units" % choice["shift"] if choice["shift"] else "no shift"
     if choice.get("transconductor", circuit.SQUARER) == circuit.SQUARER:
-        return ("L %g um, core L %g um, K %d, VOV0 %g V, MS/MA %g, %s, %s"
+        return ("L %g um, core L %g um, K %d, VOV0 %g V, MS/MA %g, %s, %s, switch %g um"
                 % (choice["squarer_l"], choice["core_l"], choice["ratio"], choice["overdrive"],
-                   choice["shunt"], cascode, shift))
+                   choice["shunt"], cascode, shift, choice["switch"]))
     return ("MF W %g L %g um, MS W %g L %g um, RS %d units, core L %g um, %s, %s"
             % (choice["follower_w"], choice["squarer_l"], choice["shunt_w"], choice["shunt_l"],
                choice["degeneration"], choice["core_l"], cascode, shift))
@@ -191,14 +197,46 @@ def window_text(candidate):
     return "%.3f to %.3f V" % (low, high)
 
 
-def condition_rows(candidate):
-    rows = []
-    for row in candidate.rows:
+def overdrive_ends(candidate):
+    """VOV0 where the bias makes it smallest and largest, as (where, value)."""
+    return [study.overdrive_end(candidate.results, end) for end in (study.COLD_END,
+                                                                     study.HOT_END)]
+
+
+def end_name(end):
+    return "VOV0, %s, %g C" % end
+
+
+GRID_NAMES = {"squarer_l": "squarer length", "core_l": "core length"}
+LEFT_OUT_REASONS = [
+    "At squarer lengths of 0.13 and 0.3 um the offset reached 32 and 18 mV at",
+    "3 sigma in the earlier search, against 7 mV, and a VOV0 held at the cold",
+    "corner makes the squarer pair narrower still. A core at 0.13 um leaves the",
+    "largest supply term of the drift (design review B5), and none was among",
+    "the ten best of the earlier search.",
+]
+
+
+def left_out():
+    """Paragraph on the grid values that this search leaves out."""
+    if not study.LEFT_OUT:
+        return []
+    values = ["%s %s um" % (GRID_NAMES[key], " and ".join("%g" % value for value in values))
+              for key, values in study.LEFT_OUT.items()]
+    return (["The grid leaves out %s, which the earlier search covered, to hold the"
+             % " and ".join(values),
+             "run of the gated circuit near 30 minutes."] + LEFT_OUT_REASONS + [""])
+
+
+def condition_rows(candidate, rows=None):
+    """Printed rows of a candidate's conditions, or of the rows given."""
+    printed = []
+    for row in candidate.rows if rows is None else rows:
         sense = "<=" if row.upper else ">="
-        rows.append([row.name, row.where, "%.4g %s" % (row.value * row.scale, row.unit),
-                     "%s %.4g %s" % (sense, row.limit * row.scale, row.unit),
-                     "%+.2f" % row.margin])
-    return rows
+        printed.append([row.name, row.where, "%.4g %s" % (row.value * row.scale, row.unit),
+                        "%s %.4g %s" % (sense, row.limit * row.scale, row.unit),
+                        "%+.2f" % row.margin])
+    return printed
 
 
 def drift_rows(candidate):
@@ -226,27 +264,53 @@ def write(result, command):
                   "temperature and supply, with a smallest margin of %+.2f (%s)."
                   % (best.margin, smallest_margin_name(best)), ""]
     else:
-        failing = [row.name for row in best.rows if not row.holds]
         lines += ["No candidate of the search meets every feasibility condition. The",
-                  "candidate with the largest smallest margin is given below. Its smallest",
-                  "margin is %+.2f (%s), and it fails %d of %d conditions: %s."
-                  % (best.margin, smallest_margin_name(best), len(failing), len(best.rows),
-                     ", ".join(failing)),
-                  "The fallbacks of section 7 are therefore open, and the block's",
+                  "pick is the candidate that fails the fewest conditions and, of those,",
+                  "misses them by the least, which is the sum of the failing conditions'",
+                  "relative margins (its shortfall). It fails %d of %d conditions with a"
+                  % (len(best.failing), len(best.rows)),
+                  "shortfall of %.2f, and its smallest margin is %+.2f (%s). The failing"
+                  % (best.shortfall, best.margin, smallest_margin_name(best)),
+                  "conditions are listed below at their worst case.", ""]
+        lines += table(["Condition", "Worst case", "Predicted", "Limit", "Margin"],
+                       condition_rows(best, best.failing), [30, 25, 15, 15, 15])
+        lines += ["The fallbacks of section 7 are therefore open, and the block's",
                   "architecture is not settled by this study.", ""]
     degenerated = study.best(result.fallback)
     if not holds:
         lines += ["The first fallback that the study evaluates in full, the degenerated",
                   "follower pair, %s (section 7)." % (
-                      "meets every condition" if degenerated.margin >= 0 else
-                      "fails too, with a smallest margin of %+.2f (%s)"
-                      % (degenerated.margin, smallest_margin_name(degenerated))), ""]
-    lines += ["The best candidate's sizes are listed below. Widths and lengths are in um,",
-              "and every MOS device is an lv device.", ""]
+                      "meets every condition" if not degenerated.failing else
+                      "fails too, %d of %d conditions with a shortfall of %.2f"
+                      % (len(degenerated.failing), len(degenerated.rows),
+                         degenerated.shortfall)), ""]
+
+    (cold_where, cold), (hot_where, hot) = overdrive_ends(best)
+    lines += ["The squarer-on condition asks for VOV0 of %.2f V or more at %s and %g C,"
+              % ((study.SQUARER_ON,) + study.COLD_END),
+              "where the bias makes it smallest. At %s and %g C, where it is largest,"
+              % study.HOT_END,
+              "the same bias raises it by the ratio below, and the squarer device and the",
+              "shunt device must find room for it at 1.08 V. Each value is the extreme over",
+              "the three supplies.", ""]
+    lines += table([end_name(study.COLD_END), end_name(study.HOT_END), "Ratio"],
+                   [["%.1f mV (%s)" % (1e3 * cold, cold_where.rsplit(", ", 1)[1]),
+                     "%.1f mV (%s)" % (1e3 * hot, hot_where.rsplit(", ", 1)[1]),
+                     "%.2f" % (hot / cold)]])
+    where, drop = study.switch_drop(best.results)
+    lines += ["With its gate held %.1f VDD above its source, the drain switch of the"
+              % circuit.BOOTSTRAP,
+              "loaded side drops at most %.1f mV at full scale (%s). The drop has no"
+              % (1e3 * drop, where),
+              "limit of its own, and it is taken from the squarer device's headroom.", ""]
+
+    lines += ["The pick's sizes are listed below. Widths and lengths are in um, and",
+              "every MOS device is an lv device.", ""]
     lines += table(["Part", "Size"], [
         ["MA, MB (squarer)", "W %.2f, L %g" % (sizes.squarer_w, sizes.squarer_l)],
-        ["MF (follower)", "W %.2f, L %g" % (sizes.squarer_w / 4, sizes.squarer_l)],
-        ["MS (shunt)", "W %.2f, L 0.13" % sizes.shunt_w],
+        ["MF (follower)", "W %.2f, L %g" % (sizes.follower, sizes.squarer_l)],
+        ["MS (shunt)", "W %.2f, L %g" % (sizes.shunt_w, sizes.shunt_l)],
+        ["Drain switches", "W %g, L %g" % (sizes.switch_w, circuit.SWITCH_L)],
         ["RL", "%d rppd units of W %g, L %g in series" % (sizes.load_series, circuit.UNIT_W,
                                                           circuit.UNIT_L)],
         ["M1, M2 (core)", "W %.3f and %d x, L %g" % (sizes.core_w, sizes.ratio, sizes.core_l)],
@@ -255,6 +319,9 @@ def write(result, command):
             sizes.mirror_w, sizes.mirror_l, sizes.core_units)],
         ["Trim legs", "base %d units, legs %s, code %d nominal" % (
             circuit.BASE, ", ".join(str(leg) for leg in circuit.LEGS), circuit.NOMINAL_CODE)],
+        ["Leg cascodes", "W %g, L %g a unit, as many units as the leg, gate on PC" % (
+            sizes.mirror_w, sizes.leg_cascode_l)],
+        ["PC diode", "W %g, L %g, fed by a copy of M1" % (sizes.mirror_w, sizes.bias_diode_l)],
         ["Self-cascode", ("upper devices %d times wider in the core and the follower "
                           "sources" % sizes.cascode) if sizes.cascode else "none"],
         ["Level shift", ("%d rppd units from the follower drain to the shunt gate, sink "
@@ -264,7 +331,8 @@ def write(result, command):
     ], [30, 70])
 
     lines += ["The squarer's length sets the trade below, shown by the best candidate at",
-              "each length. Holding the gm of one device from -20 to 100 C takes %.2f"
+              "each length with VOV0 at both ends and its count of failing conditions.",
+              "Holding the gm of one device from -20 to 100 C takes %.2f"
               % result.ratios[min(result.ratios)],
               "times the current at %g um and %.2f times at %g um (section 4), whatever"
               " the bias."
@@ -272,20 +340,33 @@ def write(result, command):
               "Short devices keep that swing small but have too little area for the",
               "offset at the current they carry, and long devices meet the offset but",
               "swing the overdrive and the current over temperature.", ""]
-    trade = ["offset, 3 sigma", "squarer on, VOV0", "supply current", "linearity",
-             "drift, lowest", "drift, highest"]
+    trade = ["offset, 3 sigma", "supply current", "linearity", "drift, lowest",
+             "drift, highest"]
     rows = []
     for length in sorted({candidate.choice["squarer_l"] for candidate in result.found}):
-        named = {row.name: row for row in result.best_at(length).rows}
-        rows.append(["%g" % length] + ["%.4g %s" % (named[name].value * named[name].scale,
-                                                    named[name].unit) for name in trade])
-    lines += table(["L (um)"] + trade, rows)
+        candidate = result.best_at(length)
+        named = {row.name: row for row in candidate.rows}
+        rows.append(["%g" % length]
+                    + ["%.4g mV" % (1e3 * value) for _, value in overdrive_ends(candidate)]
+                    + ["%.4g %s" % (named[name].value * named[name].scale, named[name].unit)
+                       for name in trade]
+                    + ["%d" % len(candidate.failing)])
+    lines += table(["L (um)", end_name(study.COLD_END), end_name(study.HOT_END)] + trade
+                   + ["Failing"], rows)
 
     lines += heading("2. Feasibility conditions")
     lines += ["Each condition is taken at its worst corner, temperature and supply over",
-              "the five corners, -20, 27 and 100 C, and 1.08, 1.2 and 1.32 V. Margins",
-              "are relative to the limit, and a saturation margin is taken against the",
-              "100 mV full-scale input.", ""]
+              "the five corners, -20, 27 and 100 C, and 1.08, 1.2 and 1.32 V, except the",
+              "squarer-on condition, which is taken at %s and %g C only. Margins are"
+              % study.COLD_END,
+              "relative to the limit, and a saturation margin is taken against the",
+              "100 mV full-scale input.", "",
+              "The drain switches are closed for every figure but the supply current,",
+              "which averages a full-scale operating point with them closed and one with",
+              "them open, half of the cycle each. The squarer device's headroom is taken",
+              "from its own drain, behind the switch, to X. The follower source and its",
+              "cascode are taken on the falling side, where the shunt gate sits highest",
+              "at full scale.", ""]
     lines += table(["Condition", "Worst case", "Predicted", "Limit", "Margin"],
                    condition_rows(best), [30, 25, 15, 15, 15])
 
@@ -314,7 +395,7 @@ def write(result, command):
                          "%+.1f" % result.drift(27, 1.08), "%+.1f" % result.drift(27, 1.32)]
                         for name, result in best.results.items()])
         lines += ["With it, the follower source keeps %.0f mV above its saturation voltage"
-                  % (1e3 * best.results["ss"].at("sat_mlp0", -20, 1.08)),
+                  % (1e3 * best.results["ss"].at("sat_mln0", -20, 1.08)),
                   "at ss, -20 C and 1.08 V.", ""]
     lines += ["Moving the code from %d to %d scales the follower current at 27 C and"
               % study.TRIM_STEP,
@@ -345,7 +426,9 @@ def write(result, command):
     lines += ["The coefficients are those of a pair difference, from %d seeded runs of" % seeds,
               "the kit's mismatch sections, one ngspice run a seed. The offset row sums",
               "the squarer pair, the follower pair, the follower sources and the loads,",
-              "and for fallback 6 the output mirror in place of the squarer pair.", ""]
+              "and for fallback 6 the output mirror in place of the squarer pair. The",
+              "drain switches and the leg cascodes are left out, because each sits in",
+              "series with a device that sets its current.", ""]
     lines += table(["Device", "Coefficient"],
                    [["sg13_lv_nmos", "%.2f mV um" % result.coefficients["nmos"]],
                     ["sg13_lv_pmos", "%.2f mV um" % result.coefficients["pmos"]],
@@ -354,17 +437,20 @@ def write(result, command):
     lines += heading("6. Search")
     lines += ["The search calibrated and evaluated %d candidates, of which %d failed to"
               % (len(result.found) + len(result.failed), len(result.failed)),
-              "calibrate or simulate. The ten with the largest smallest margin are listed.", ""]
-    ranked = sorted(result.found, key=lambda candidate: -candidate.margin)[:10]
-    lines += table(["Choice", "Smallest margin", "Failing conditions"],
-                   [[describe(candidate.choice), "%+.2f (%s)" % (
-                       candidate.margin, smallest_margin_name(candidate)),
-                     str(sum(1 for row in candidate.rows if not row.holds))]
-                    for candidate in ranked], [50, 30, 20])
+              "calibrate or simulate. The candidates are ranked by the count of failing",
+              "conditions, then by the shortfall, and the first ten are listed.", ""]
+    ranked = sorted(result.found, key=lambda candidate: candidate.rank)[:10]
+    lines += table(["Choice", "Failing conditions", "Shortfall", "Smallest margin"],
+                   [[describe(candidate.choice), str(len(candidate.failing)),
+                     "%.2f" % candidate.shortfall,
+                     "%+.2f (%s)" % (candidate.margin, smallest_margin_name(candidate))]
+                    for candidate in ranked], [45, 15, 10, 30])
     for choice, reason in result.failed:
         lines += ["* %s: %s" % (describe(choice), reason)]
     if result.failed:
         lines.append("")
+    if not result.reduced:
+        lines += left_out()
 
     lines += heading("7. Fallbacks")
     lines += ["The fallbacks are taken in the order of the architecture plan (section 3.6).", ""]

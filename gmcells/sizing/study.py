@@ -15,7 +15,8 @@ TARGET = 4.0        # V/V
 # -----------------------------------------------------------------------------
 
 FULL_SCALE  = 0.1       # V, differential
-ON_RATIO    = 1.6       # VOV0 >= 1.6 vd
+SQUARER_ON  = 0.20      # V, VOV0 at its coldest corner
+ON_RATIO    = 1.6       # degenerated pair, shunt current as for VOV0 = 1.6 vd
 LINEARITY   = 0.25      # %, best-fit deviation
 SUPPLY      = 540e-6    # A, average over the clock cycle
 DRIFT       = 3.0       # %, trimmed gain against 27 C and 1.2 V
@@ -25,6 +26,8 @@ TURN_ON     = 0.3e-9    # s
 LOAD        = 200e-15   # F
 EXTRACTION  = 1.1       # RL and parasitics after extraction
 LOW_SUPPLY  = 1.08      # V
+COLD_END    = ("ff_rwcs", -20)      # VOV0 smallest
+HOT_END     = ("ss_rbcs", 100)      # VOV0 largest
 
 
 @dataclasses.dataclass
@@ -37,6 +40,10 @@ class Row:
     upper: bool         # True when the value must stay at or below the limit
     unit:  str = ""
     scale: float = 1.0  # printed value = value * scale
+
+    def __post_init__(self):
+        if not isinstance(self.value, (int, float)) or not math.isfinite(self.value):
+            raise corners.SizingError("condition %s has no value: %r" % (self.name, self.value))
 
     @property
     def margin(self):
@@ -134,18 +141,21 @@ class Corner:
     figures: dict
 
     def at(self, name, temp, vdd, code=None):
-        key = circuit.Condition(temp, vdd, self.code if code is None else code).key
-        return self.figures["%s_%s" % (name, key)]
+        key = "%s_%s" % (name, circuit.Condition(temp, vdd, self.code if code is None
+                                                 else code).key)
+        value = self.figures.get(key)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise corners.SizingError("corner %s has no number for %s: %r"
+                                      % (self.name, key, value))
+        return value
 
     def drift(self, temp, vdd):
         return 100.0 * (self.at("gain", temp, vdd) / self.at("gain", 27, 1.2) - 1.0)
 
     def average_supply(self, temp, vdd):
-        """Half a cycle amplifying at full scale, half with the follower
-        current steered and the squarer off."""
-        amplifying = self.at("idd", temp, vdd)
-        steered = self.at("idd0", temp, vdd) - 2.0 * self.at("ia", temp, vdd)
-        return 0.5 * (amplifying + steered)
+        """Half a cycle amplifying at full scale, half with the drain switches
+        open, so that only the bias, the followers and the trim legs run."""
+        return 0.5 * (self.at("idd", temp, vdd) + self.at("gated", temp, vdd))
 
     def load(self, temp, vdd):
         """RL from the drop at rest."""
@@ -165,8 +175,32 @@ DEVICES = {"map":  "squarer device",
            "msn":  "shunt device",
            "mfp":  "follower, rising side",
            "mfn":  "follower, falling side",
-           "mlp0": "follower source"}
+           "mln0": "follower source",
+           "mcn0": "follower source cascode"}
 SHUNT_ON = 1 - 1 / ON_RATIO     # lowest shunt current at full scale, of IB
+
+
+def overdrive_end(results, end, supplies=corners.SUPPLIES):
+    """(where, VOV0) at one end of the range over the supplies: the smallest
+    at COLD_END, the largest at HOT_END."""
+    name, temp = end
+    if name not in results:
+        raise corners.SizingError("no corner %s for VOV0 at %g C" % (name, temp))
+    return worst(((label(name, temp, vdd), results[name].at("ov", temp, vdd))
+                  for vdd in supplies), upper=end == HOT_END)
+
+
+def squarer_on(results, supplies=corners.SUPPLIES):
+    where, value = overdrive_end(results, COLD_END, supplies)
+    return Row("squarer on, VOV0", where, value, SQUARER_ON, False, "mV", 1e3)
+
+
+def switch_drop(results, temperatures=corners.TEMPERATURES, supplies=corners.SUPPLIES):
+    """(where, drop) of the loaded side's drain switch at full scale, the
+    largest over every corner, temperature and supply."""
+    return worst(((label(name, temp, vdd), result.at("drop", temp, vdd))
+                  for name, result in results.items() for temp in temperatures
+                  for vdd in supplies), upper=True)
 
 
 def conditions(results, sizes, offset_sigma, temperatures=corners.TEMPERATURES,
@@ -189,10 +223,7 @@ def conditions(results, sizes, offset_sigma, temperatures=corners.TEMPERATURES,
     # the weaker device keeps conducting at full scale: the squarer's
     # overdrive, or the shunt current that RS leaves on the rising side
     if sizes.transconductor == circuit.SQUARER:
-        where, value = worst(((label(name, temp, vdd), result.at("ov", temp, vdd))
-                              for name, result, temp, vdd in everywhere), upper=False)
-        rows.append(Row("squarer on, VOV0", where, value, ON_RATIO * FULL_SCALE, False,
-                        "mV", 1e3))
+        rows.append(squarer_on(results, supplies))
     else:
         where, value = worst(((label(name, temp, vdd), result.at("weak", temp, vdd))
                               for name, result, temp, vdd in everywhere), upper=False)
@@ -231,7 +262,16 @@ def settling(result, temp, vdd):
 
 
 def smallest_margin(rows):
+    rows = list(rows)
+    if not rows:
+        raise corners.SizingError("no condition to take a margin from")
     return min(rows, key=lambda row: row.margin)
+
+
+def shortfall(rows):
+    """How far the failing rows miss, the sum of their relative margins
+    taken positive. Zero when every row holds."""
+    return -sum(row.margin for row in rows if not row.holds)
 
 
 def offset_sigma(pairs):
@@ -248,14 +288,15 @@ def offset_sigma(pairs):
 
 ROUNDS   = 6            # calibration runs per candidate
 CENTRED  = 3            # rounds that move VCM
-GRID     = {"squarer_l":   (0.13, 0.3, 0.5, 1.0),
-            "core_l":      (0.13, 0.5, 1.0),
+GRID     = {"squarer_l":   (0.5, 1.0),
+            "core_l":      (0.5, 1.0),
             "ratio":       (4, 8),
             "load_series": (2,),
-            "overdrive":   (0.2, 0.25),
+            "overdrive":   (0.2, 0.22),
             "shunt":       (0.5, 1.0),
             "cascode":     (0, 8),
-            "shift":       (0, 4, 8)}
+            "shift":       (0, 4, 8),
+            "switch":      (20.0,)}
 REDUCED  = {"squarer_l":   (1.0,),
             "core_l":      (1.0,),
             "ratio":       (4,),
@@ -263,7 +304,12 @@ REDUCED  = {"squarer_l":   (1.0,),
             "overdrive":   (0.2,),
             "shunt":       (1.0,),
             "cascode":     (8,),
-            "shift":       (4,)}
+            "shift":       (4,),
+            "switch":      (20.0,)}
+
+# earlier grid values left out, reasons in the report
+LEFT_OUT = {"squarer_l": (0.13, 0.3),
+            "core_l":    (0.13,)}
 
 # fallback 6: followers across RS with an output mirror
 DEGENERATED = {"transconductor": (circuit.DEGENERATED,),
@@ -277,53 +323,43 @@ DEGENERATED = {"transconductor": (circuit.DEGENERATED,),
                "core_l":         (0.5,),
                "ratio":          (4,),
                "load_series":    (2,),
-               "cascode":        (8,)}
+               "cascode":        (8,),
+               "switch":         (20.0,)}
 REDUCED_DEGENERATED = dict(DEGENERATED, squarer_l=(1.0,), follower_w=(50.0,), shunt_w=(10.0,),
                            shunt_l=(0.5,), degeneration=(4,))
 VCM      = 0.8          # V, first guess of the input common mode
 MIN_W    = 0.15         # um
 
 
-def calibrate(sizes, target, folder, corner=None, vcm=VCM):
-    """Sets the widths for a gain of 4 at code 8 and for the bias target at
-    tt, 27 C and 1.2 V, and centres VCM in the window that the saturation
-    margins leave at 1.08 V. A fixed count of rounds.
+def calibrate(sizes, target, folder, vcm=VCM):
+    """Sets the widths for a gain of 4 at code 8 at tt, 27 C and 1.2 V and
+    for the bias target, and centres VCM in the window that the saturation
+    margins leave at tt, 27 C and 1.08 V. A fixed count of rounds.
 
-    With the squarer the target is VOV0. The gain goes as the square root of
-    W(MA) over W(M1) and VOV0 as one over the root of their product, so both
-    widths move together. With the degenerated pair the gain goes with the
-    output mirror's width, and the target is the ratio of IB to the RS
-    current at full scale, set by the core's width."""
-    corner = corner or corners.corner("tt")
+    With the squarer the target is VOV0 at ff_rwcs, -20 C and 1.2 V, where
+    it is smallest. With the degenerated pair it is the ratio of IB to the
+    RS current at full scale, at tt, 27 C and 1.2 V."""
+    typical = corners.corner("tt")
     squarer = sizes.transconductor == circuit.SQUARER
     output = circuit.OUTPUT[sizes.transconductor]
+    rest = circuit.Condition(27, 1.2, circuit.NOMINAL_CODE, True, True)
+    low = circuit.Condition(27, LOW_SUPPLY, circuit.NOMINAL_CODE, False, True)
+    cold = circuit.Condition(COLD_END[1], 1.2, circuit.NOMINAL_CODE, False, True)
     for round_number in range(ROUNDS):
-        rest = circuit.Condition(27, 1.2, circuit.NOMINAL_CODE, True, True)
-        low = circuit.Condition(27, LOW_SUPPLY, circuit.NOMINAL_CODE, False, True)
         name = "calibrate_%d" % round_number
-        outputs = corners.run_all([(name, circuit.deck(sizes, corner, [rest, low], vcm))], folder)
-        wanted = ["gain_" + rest.key, "ov_" + rest.key, "weak_" + rest.key]
+        jobs = [(name, circuit.deck(sizes, typical, [rest, low], vcm))]
+        if squarer:
+            jobs.append((name + "_cold", circuit.deck(sizes, corners.corner(COLD_END[0]),
+                                                      [cold], vcm)))
+        outputs = corners.run_all(jobs, folder)
+        wanted = ["gain_" + rest.key, "weak_" + rest.key]
         wanted += ["sat_%s_%s" % (device, low.key) for device in circuit.margins(sizes)]
         figures = corners.read(outputs[name], wanted)
-        gain = figures["gain_" + rest.key]
-        measured = figures["ov_" + rest.key] if squarer else 1 / (1 - figures["weak_" + rest.key])
-        if gain <= 0 or measured <= 0:
-            raise corners.SizingError("calibration found gain %g and bias figure %g"
-                                      % (gain, measured))
-
-        # steps held within a factor of 2, so that one bad round cannot run away
-        gain_step = min(2.0, max(0.5, TARGET / gain))
-        bias_step = min(2.0, max(0.5, measured / target))
         if squarer:
-            width = sizes.squarer_w * gain_step * bias_step
-            sizes = dataclasses.replace(
-                sizes, squarer_w=round(width, 2), shunt_w=round(sizes.shunt_w / sizes.squarer_w
-                                                                * width, 2),
-                core_w=round(max(MIN_W, sizes.core_w * bias_step / gain_step), 3))
+            measured = corners.read(outputs[name + "_cold"], ["ov_" + cold.key])["ov_" + cold.key]
         else:
-            sizes = dataclasses.replace(
-                sizes, output_w=round(sizes.output_w * gain_step, 3),
-                core_w=round(max(MIN_W, sizes.core_w * bias_step), 3))
+            measured = 1 / (1 - figures["weak_" + rest.key])
+        sizes = rescale(sizes, figures["gain_" + rest.key], measured, target)
 
         rising = [figures["sat_%s_%s" % (device, low.key)] for device in ("mfp", "mfn")]
         if squarer:
@@ -331,6 +367,32 @@ def calibrate(sizes, target, folder, corner=None, vcm=VCM):
         if round_number < CENTRED:
             vcm = round(vcm + 0.5 * (min(rising) - figures["sat_msn_" + low.key]), 3)
     return sizes, vcm
+
+
+def rescale(sizes, gain, measured, target):
+    """Widths after one calibration round, from the gain and the bias figure
+    that the round measured.
+
+    With the squarer the gain goes as the square root of W(MA) over W(M1)
+    and VOV0 as one over the root of their product, so both widths move
+    together. With the degenerated pair the gain goes with the output
+    mirror's width, and the bias figure with the core's."""
+    if not gain > 0 or not measured > 0:
+        raise corners.SizingError("calibration found gain %g and bias figure %g"
+                                  % (gain, measured))
+
+    # steps held within a factor of 2, so that one bad round cannot run away
+    gain_step = min(2.0, max(0.5, TARGET / gain))
+    bias_step = min(2.0, max(0.5, measured / target))
+    if sizes.transconductor == circuit.SQUARER:
+        width = sizes.squarer_w * gain_step * bias_step
+        return dataclasses.replace(
+            sizes, squarer_w=round(width, 2),
+            shunt_w=round(sizes.shunt_w / sizes.squarer_w * width, 2),
+            core_w=round(max(MIN_W, sizes.core_w * bias_step / gain_step), 3))
+    return dataclasses.replace(
+        sizes, output_w=round(sizes.output_w * gain_step, 3),
+        core_w=round(max(MIN_W, sizes.core_w * bias_step), 3))
 
 
 @dataclasses.dataclass
@@ -345,6 +407,20 @@ class Candidate:
     def margin(self):
         return smallest_margin(self.rows).margin
 
+    @property
+    def failing(self):
+        return [row for row in self.rows if not row.holds]
+
+    @property
+    def shortfall(self):
+        return shortfall(self.rows)
+
+    @property
+    def rank(self):
+        """Fewest failing conditions first, then the smallest shortfall, then
+        the largest smallest margin."""
+        return len(self.failing), self.shortfall, -self.margin
+
 
 def candidates(grid):
     keys = list(grid)
@@ -356,7 +432,7 @@ def sizes_of(choice):
     """Starting sizes of one choice of the search."""
     common = dict(squarer_l=choice["squarer_l"], core_l=choice["core_l"], ratio=choice["ratio"],
                   load_series=choice["load_series"], cascode=choice["cascode"],
-                  shift=choice["shift"])
+                  shift=choice["shift"], switch_w=choice["switch"])
     if choice.get("transconductor", circuit.SQUARER) == circuit.SQUARER:
         return circuit.Sizes(shunt_w=10.0 * choice["shunt"], **common)
     units = circuit.trim_units(circuit.NOMINAL_CODE)
@@ -378,11 +454,12 @@ def assess(choice, folder, corner_list, sigma_of, temperatures=corners.TEMPERATU
 
 
 def best(found):
-    """The candidate whose smallest margin is largest."""
+    """The candidate that fails the fewest conditions, and of those the one
+    that misses them by the least."""
     found = list(found)
     if not found:
         raise corners.SizingError("no candidate to choose from")
-    return max(found, key=lambda candidate: candidate.margin)
+    return min(found, key=lambda candidate: candidate.rank)
 
 
 # -----------------------------------------------------------------------------

@@ -219,6 +219,10 @@ The whole script runs under one budget of 3300 s (`CI_BUDGET`), which fits in th
 
 The sizing study (`gmcells.sizing`) decides, before any schematic exists, whether one set of sizes of gmr_amp meets every feasibility condition of the architecture plan at its worst corner. It sweeps single devices, measures the kit's mismatch by seeded Monte Carlo, and simulates the bias core, its mirrors and the squarer together at the five corners of `signoff/gmr_amp.limits.toml`, at -20, 27 and 100 C and at 1.08, 1.2 and 1.32 V, for every candidate of its search. Its report is `doc/sizing.rst`, which is generated and committed with its generator.
 
+The study circuit gates the squarer as architecture 3.4 describes. A drain switch (sg13_lv_nmos, L 0.13 um) sits between each load and its squarer device, and its gate is held 0.9 VDD above its source by a behavioural source in place of the bootstrap capacitor. Every follower leg has a PMOS cascode whose gate PC is set by a PMOS diode on a copy of the core's diode current. Each candidate is calibrated to a gain of 4 at code 8 at tt, 27 C and 1.2 V, and to the grid's VOV0 at ff_rwcs, -20 C and 1.2 V.
+
+Every condition is taken at its worst corner, temperature and supply, except the squarer-on condition, VOV0 >= 0.20 V at ff_rwcs and -20 C. The supply current averages a full-scale operating point with the switches closed and one with them open. The squarer device's headroom is taken from its own drain to X, and the follower source and its cascode each have a headroom row. When no candidate meets every condition, the pick is the candidate that fails the fewest, and of those the one whose failing relative margins add up to the least. The report gives the pick's failing conditions, its VOV0 at ff_rwcs, -20 C and at ss_rbcs, 100 C, and the worst drop of its drain switch.
+
 | Command               | Runs                                           | Writes                              |
 |-----------------------|------------------------------------------------|-------------------------------------|
 | `make sizing`         | the whole search and both architectures        | `doc/sizing.rst`                    |
