@@ -278,7 +278,7 @@ def test_headroom_of_the_legs_is_taken_on_the_falling_side():
     names = circuit.margins(circuit.Sizes())
     assert "mln0" in names and "mcn0" in names
     assert circuit.MARGINS["map"] == ("dn", "xn")
-    assert circuit.terminals("mln0", circuit.Sizes(cascode=8)) == ("mln0_m", "ln0")
+    assert circuit.terminals("mln0", circuit.Sizes(cascode=8)) == ("vdd", "ln0")
     assert circuit.terminals("mcn0", circuit.Sizes(cascode=8)) == ("ln0", "fn")
     assert circuit.device("mcn0").endswith("sg13_lv_pmos")
     assert circuit.device("mdn").endswith("sg13_lv_nmos")

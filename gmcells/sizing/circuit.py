@@ -39,7 +39,7 @@ class Sizes:
     mirror_l:       float = 1.0          # PMOS mirror and trim legs
     mirror_w:       float = 2.0          # one unit
     core_units:     int   = 10           # PMOS units in each core branch
-    cascode:        int   = 0            # self-cascode of core and legs, top width ratio
+    cascode:        int   = 0            # self-cascode of core and sink, top width ratio
     shift:          int   = 0            # level shift, rppd units in series, 0 for none
     switch_w:       float = 20.0         # drain switch, L 0.13
     leg_cascode_l:  float = 0.5          # PMOS cascode of each leg, a mirror unit wide
@@ -133,8 +133,9 @@ def leg(side, sizes):
     for index, weight in enumerate(weights):
         name = "%s%d" % (side, index)
         drain = "f" + side if index == 0 else "c" + name
-        lines.append(pmos("ml" + name, "l" + name, "pb", "vdd", s.mirror_w, s.mirror_l, weight,
-                          top=s.cascode))
+        # no self-cascode here: with the cascode on PC it would stack three
+        # devices under VDD and put the legs in triode at 1.08 V
+        lines.append(pmos("ml" + name, "l" + name, "pb", "vdd", s.mirror_w, s.mirror_l, weight))
         lines.append(pmos("mc" + name, drain, "pc", "l" + name, s.mirror_w, s.leg_cascode_l,
                           weight))
         if index:
@@ -234,12 +235,8 @@ def margins(sizes):
 
 
 def terminals(name, sizes):
-    """Terminals of a margin. A self-cascode is judged by its upper device,
-    because the lower one is meant to sit near the edge of saturation."""
-    high, low = MARGINS[name]
-    if name == "mln0" and sizes.cascode:
-        return name + "_m", low
-    return high, low
+    """Terminals of a margin."""
+    return MARGINS[name]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -284,8 +281,7 @@ def device(name):
 
 def control(condition, sizes):
     c, key, lines = condition, condition.key, []
-    # the lower device of a self-cascode sets the leg's current and its mismatch
-    leg_device = "mlp0_s" if sizes.cascode else "mlp0"
+    leg_device = "mlp0"
     lines += ["option temp=%g" % c.temp, "alter vvdd dc=%g" % c.vdd]
     for bit in range(len(LEGS)):
         on = c.code >> bit & 1
