@@ -109,7 +109,7 @@ C {lab_pin.sym} 2860 -30 0 1 {name=l65 sig_type=std_logic lab=PCM}
 C {lab_pin.sym} 2820 0 0 0 {name=l66 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 2860 30 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2860 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 0 0 {name=MK2 l=4u w=2u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 0 0 {name=MK2 l=4u w=2u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 30 0 1 {name=l69 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 3080 0 0 0 {name=l70 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 3120 -30 0 1 {name=l71 sig_type=std_logic lab=VDD}
