@@ -26,8 +26,9 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
        each rising edge puts charge on the bias line PB, which recovers in
        several nanoseconds and spoils settling.
      - high
-     - The follower current is steered into a replica branch while CLK is
-       low and is never interrupted.
+     - The follower current and the bias run in both phases, and only the
+       squarer's drains are gated (architecture plan, section 3.4). The
+       legs are cascoded and the shunt gate's step is fed forward (C2).
      - Not built yet. The settling bench on the schematic and after
        extraction, with the excursion of PB printed.
    * - R2
@@ -35,12 +36,14 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
        corners well past the 600 uA budget set at tt and 27 C.
      - high
      - Followers at a quarter of the squarer's width and current, and the
-       budget set at ss_rbcs, 100 C and 1.32 V with the steered current.
-     - The sizing study (``make sizing``, ``doc/sizing.rst`` section 2)
-       predicts 743 uA for its best candidate at ss_rbcs, 100 C and 1.32 V,
-       so the budget fails. ``tests/test_sizing_study.py`` checks the branch
-       sum and the steered half-cycle by hand. The supply bench is not built
-       yet.
+       budget set at ss_rbcs, 100 C and 1.32 V with the squarer gated.
+     - The sizing study (``make sizing`` at commit b853b4a,
+       ``doc/sizing.rst`` section 1) predicts 1274 uA for its pick at ff,
+       100 C and 1.32 V, so the budget fails. ``tests/test_sizing_study.py`` checks the branch
+       sum and the gated half-cycle by hand. On the schematic of the first
+       attempt the supply bench gives 745.9 uA at ss_rbcs, 100 C, 1.32 V
+       (``signoff run signoff/gmr_amp.toml`` at commit 2d665df,
+       ``doc/attempts.rst`` section 1.3), so the row stays open.
    * - R3
      - At 1.08 V the loaded side leaves about 0.14 V for the shunt device,
        and a fixed 0.80 V input common mode rails the follower loop.
@@ -51,8 +54,12 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
        every corner and at -20, 27 and 100 C, and prints each device's
        VDS - VDSsat. For its best candidate the squarer device, the shunt
        device and the rising-side follower fail at 100 C, and the VCM window
-       that the margins leave is empty (``doc/sizing.rst`` sections 1 and 2). ``test_headroom_drop_against_square_law``
+       that the margins leave is empty (``make sizing`` at commit 4780d0e,
+       ``doc/sizing.rst`` sections 1 and 2, and again at commit b853b4a). ``test_headroom_drop_against_square_law``
        compares the loaded side's drop with the square law at one point.
+       On the schematic the headroom bench finds the rising-side follower
+       up to 113 mV out of saturation at 100 C and 1.08 V
+       (``doc/attempts.rst`` section 1.4).
    * - R4
      - Short-channel terms and the overdrive swing over temperature break the
        first-order cancellation of drift and raise the linearity error.
@@ -61,9 +68,11 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
        the overdrive set at the cold, high-resistance corner.
      - The sizing study simulates the core, its mirrors, the trim legs and
        the squarer together. Its best candidate drifts from -11.0 to +9.4 %
-       and deviates 0.76 % from its best-fit line (``doc/sizing.rst``
-       sections 2 and 3). The gain_drift and linearity rows on the schematic
-       are not built yet.
+       and deviates 0.76 % from its best-fit line (``make sizing`` at
+       commit 4780d0e, ``doc/sizing.rst`` sections 2 and 3). On the schematic of the first attempt the drift
+       is -11.61 to +8.70 % and the deviation 1.742 % at worst
+       (``signoff run signoff/gmr_amp.toml`` at commit 2d665df,
+       ``doc/attempts.rst`` section 1.3).
    * - R5
      - A CI script that looks only for a failing verdict passes when signoff
        is missing or crashes, and the kit's run_lvs.py exits 0 on a mismatch.
@@ -82,7 +91,7 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
        (5.56 mV um NMOS, 3.32 mV um PMOS, 2.73 % um rppd, 100 seeds). The
        kit's 3.9 and 2.2 mV um are per device, so a pair is about 1.4 times
        worse. The sum gives 6.3 mV at L = 1 um and 32 mV at 0.13 um
-       (``doc/sizing.rst``). ``tests/test_sizing_mismatch.py`` and
+       (``make sizing`` at commit 4780d0e). ``tests/test_sizing_mismatch.py`` and
        ``test_pelgrom_sum_against_hand_value`` hold the coefficients and the
        sum to hand values. The 300-sample offset bench is not built yet.
    * - R7
@@ -90,7 +99,11 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
      - medium
      - A four-step binary trim search, bounded transient steps, and every
        bench timed once.
-     - Not built yet. A whole timed signoff run of gmr_amp.
+     - The trim bench's search, and each bench timed once at tt in
+       ``.ci/run``. The whole run of the schematic rows, 170 runs, took
+       171 s on 8 cores (``doc/attempts.rst`` section 1.7). The search on
+       the schematic keeps the same code as all 16 codes stepped in one
+       run (``tests/test_gmr_amp_trim.py``).
    * - R8
      - Moving one finger of a packed row by a pitch shorts it to its
        neighbour, so the fault would be caught by LVS and not by the
@@ -160,7 +173,9 @@ yet, so no simulation was run for them. Each case is kept on
        fallbacks.
      - The study holds the follower's VDS - VDSsat on both sides at full
        scale as a condition. The rising side fails (-84 mV at ff_rwcs, 100 C,
-       1.08 V, best candidate). The study also tries an rppd level shift of
+       1.08 V, best candidate of ``make sizing`` at commit 4780d0e), and on
+       the schematic of the first attempt by 113 mV at the same point
+       (``doc/attempts.rst`` section 1.4). The study also tries an rppd level shift of
        4 or 8 units from MF's drain to MS's gate, fed by a copy of the core.
        It helps, but it takes headroom from the follower source. The item
        stays on ``release:study:sizing``.
@@ -172,8 +187,9 @@ The bias-core change was read against short runs with an ideal mirror
 (findings B1 to B5 of the review). The sizing study repeated each with its own
 circuit, which has a real PMOS mirror, trim legs and a start-up branch. The
 table gives each case, what the study shows, and what is left. Drift figures
-are from ``make sizing`` (``doc/sizing.rst`` section 3), at tt and 1.2 V
-unless named.
+are from ``make sizing`` at commit 4780d0e (``doc/sizing.rst`` section 3), at
+tt and 1.2 V unless named. That run was made before the gated conditions
+were added, and the regenerated report no longer holds these tables.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +244,68 @@ unless named.
        and +5.3 % to -3.2 and +2.8 % at 1.08 and 1.32 V, which is still the
        whole drift budget. The follower source keeps 213 mV above its
        saturation voltage at ss, -20 C, 1.08 V.
+
+4. Cases of the review of the architecture change after the studies
+===================================================================
+
+The change that gates the squarer's drains, plans the gain-locked replica and
+records the alternatives studied was read against the plan by one reviewer
+(findings C1 to C5 of the plan's review, "Review of the architecture change
+after the studies"). The table gives each case, the fix and the run that
+covers it. Figures are from ``signoff run signoff/gmr_amp.toml`` at commit
+2d665df on the schematic of the first attempt, and from the headroom runs
+named in ``doc/attempts.rst`` section 1.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - C1
+     - A drain switch whose gate sits at VDD works as a cascode, drops about
+       0.2 V at ss, -20 C, 1.08 V and closes the headroom window.
+     - high
+     - Each switch gate is bootstrapped from a 16 um by 16 um cap_cmim,
+       precharged to VDD while CLK is low, so that it rides about one VDD
+       above the squarer drain. The switch's capacitance is counted in CL.
+     - The linearity bench prints the drop of the loaded side's switch at
+       +100 mV at every corner, temperature and supply. It is 33.5 mV at
+       most (ss_rbcs, 100 C, 1.08 V) and 21.5 mV at ss, -20 C, 1.08 V. The
+       headroom table of ``doc/attempts.rst`` section 1.4 gives the margins
+       behind it.
+   * - C2
+     - Every rising edge steps the shunt gates, which kicks PB through the
+       legs and must be slewed by IB alone.
+     - high
+     - The follower legs are cascoded on PC, and a 3 um by 3 um cap_cmim
+       from CLK to each shunt gate feeds the step forward.
+     - Drawn, not measured yet. The settling bench of the next issue prints
+       the excursion of PB and of X after each edge at ff_rwcs, -20 C.
+   * - C3
+     - A continuous quarter-scale replica breaks the current budget, and its
+       offset exceeds the trim range.
+     - high
+     - The replica runs one phase in eight, and the trim is widened with it.
+     - Not part of the first attempt, which keeps the open-loop bias. The
+       supply, trim and drift benches of an attempt with a replica cover it.
+   * - C4
+     - The squarer-on condition was stated at tt, 27 C, but VOV0 is smallest
+       at ff_rwcs, -20 C.
+     - medium
+     - The condition is held at ff_rwcs, -20 C, and the study prints VOV0 at
+       both ends.
+     - ``doc/sizing.rst`` section 1 gives 156.7 mV at ff_rwcs, -20 C against
+       347.6 mV at ss_rbcs, 100 C for its pick (``make sizing`` at commit
+       b853b4a). On the schematic VOV0 is 137 mV at ff_rwcs, -20 C, 1.08 V
+       and 264 mV at ss_rbcs, 100 C, 1.08 V (headroom runs), and the
+       linearity bench gives 0.39 to 0.51 % at ff_rwcs, -20 C.
+   * - C5
+     - The plan counted the sizing study as one of the three attempts.
+     - medium
+     - Three attempts on the schematic, recorded one section each.
+     - ``doc/attempts.rst`` section 1 records the first attempt with every
+       measured row's worst figure and its point.

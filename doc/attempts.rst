@@ -1,0 +1,312 @@
+==========================
+gmr_amp: attempt record
+==========================
+
+The sizing study found no sizes of gmr_amp that meet every row of the
+specification (``doc/sizing.rst``), so the block is built in three recorded
+attempts on the schematic, each chosen against the largest miss left by the
+one before (architecture plan, sections 3.0 and 8). Each section below gives
+one attempt's circuit and sizes, every row's worst figure with its point and
+the run that made it, what limits each unmet row, and what the next attempt
+must change.
+
+1. First attempt: the gated squarer with the open-loop bias
+===========================================================
+
+1.1 Circuit
+-----------
+
+The schematic is ``blocks/gmr_amp/gmr_amp.sch``. The transconductor is the
+class-AB squarer of two flipped voltage followers (architecture plan, section
+3.1). Each input drives a follower MF whose source X is held by a shunt
+device MS, and the squarer devices MA and MB cross the sides, with MA's gate on
+INP and its source on XN. Each squarer drain (DN, DP) reaches its rppd load
+RL to VDD through an NMOS drain switch MW that closes while CLK is high, so
+the squarer draws no current while CLK is low and the outputs rest at VDD.
+
+Each drain switch has a bootstrapped gate (SWN, SWP). While CLK is low, a
+16 um by 16 um cap_cmim is charged to VDD and the switch gate is pulled to VSS
+through a two-device stack whose upper gate sits at VDD. While CLK is high,
+the capacitor's bottom plate is connected to the squarer drain and its top
+plate to the switch gate, so the gate rides about one VDD above the switch's
+source. The PMOS devices on the top plate have their wells on that plate.
+
+The follower current comes from PMOS legs on the bias line PB: a base leg of
+32 units and trim legs of 1, 2, 4 and 8 units, switched by TRIM0 to TRIM3
+through inverters, over one PMOS cascode a side on PC. A level shift of four
+rppd units runs from the follower drain F to the shunt gate G, with a sink
+of two core-diode units. A 3 um by 3 um cap_cmim from CLK to each shunt gate
+feeds the gate step at turn-on forward (design review C2).
+
+The bias is the constant-gm beta multiplier of section 3.2 with RB of 12 rppd
+units, self-cascoded NMOS devices (upper device 8 times wider), a PMOS
+mirror of 10 units a branch, and a start-up branch of three devices. PC is set
+by a PMOS diode of six units at four times the unit's length, fed by a copy
+of the core's diode.
+
+1.2 Sizes
+---------
+
+``make sizing`` (``doc/sizing.rst``, run at commit b853b4a) picks a
+candidate without the core's self-cascode and with an 8-unit level shift.
+In the study itself that candidate's follower source and its cascode fail
+their headroom, and it drifts by +34.85 % at ff_rwcs, -20 C, 1.32 V
+(``doc/sizing.rst``, section 1), so no trim code could hold its gain. It was
+not drawn. The schematic keeps the self-cascoded core and the 4-unit shift of
+the study's third candidate before the gated conditions were added (L 1 um,
+core L 1 um, K 4, VOV0 0.2 V, MS/MA 1, self-cascode x8, shift 4 units, from
+``make sizing`` at commit 4780d0e), with the squarer, follower and shunt
+devices 1.17 times wider, so that the trim lands near code 8 at tt, 27 C. The
+study predicts -50 to +60 % of drift for its best self-cascoded candidate
+with cascoded legs (``doc/sizing.rst``, section 3), far from what the
+schematic gives below, so the study's model of the legs does not match the
+drawn circuit. The 10 %
+agreement of architecture 5.1 is held in the next issue.
+
+The sizes are listed below. Widths and lengths are in um, and every MOS
+device is an lv device with fingers of 5 um or less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Part
+     - Size
+   * - MA, MB (squarer)
+     - W 43.56, L 1, 9 fingers
+   * - MF (follower)
+     - W 10.89, L 1, 3 fingers
+   * - MS (shunt)
+     - W 43.56, L 0.13, 9 fingers
+   * - MW (drain switch)
+     - W 20, L 0.13, 4 fingers
+   * - Bootstrap capacitor
+     - cap_cmim 16 by 16 um
+   * - RL
+     - 2 rppd units of W 2, L 4 in series
+   * - M1, M2 (core)
+     - W 1.578, L 1 under W 12.62, L 1; M2 is 4 of these
+   * - RB
+     - 12 rppd units in series
+   * - PMOS mirror unit
+     - W 2, L 1, 10 units a core branch
+   * - Trim legs
+     - base 32 units, legs 1, 2, 4 and 8 units, switches W 4, L 0.13 a unit
+   * - Leg cascode
+     - W 4, L 0.5, 12 devices a side
+   * - PC diode
+     - W 2, L 4, 6 devices
+   * - Level shift
+     - 4 rppd units, sink of 2 core-diode units
+   * - Feed-forward capacitor
+     - cap_cmim 3 by 3 um a side
+   * - VCM
+     - 0.717 V, from ``make sizing`` at commit 4780d0e
+
+1.3 Figures on the schematic
+----------------------------
+
+Every figure below is from ``signoff run signoff/gmr_amp.toml`` at commit
+2d665df, which holds each row on the schematic at the five corners and at
+every temperature and supply of the row. The trim search kept code 6 at tt,
+ff and ff_rwcs and code 7 at ss and ss_rbcs. Settling, offset and start-up
+have no bench yet (next issue), and model tracking waits for the Verilog-A
+model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 18 30 14
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Point
+     - State
+   * - gain_after_trim
+     - 3.8 to 4.2 V/V
+     - 3.960 V/V
+     - tt, 27 C, 1.2 V (greatest 4.011 at ss)
+     - met
+   * - gain_drift
+     - -4 to +4 %
+     - -11.61 %
+     - ff_rwcs, 100 C, 1.08 V (greatest +8.70 % at ff_rwcs, -20 C, 1.32 V)
+     - missed at 24 of 75 points
+   * - linearity
+     - 0.4 %
+     - 1.742 %
+     - ff, 100 C, 1.08 V (least 0.139 % at ss_rbcs, -20 C, 1.32 V)
+     - missed at 19 of 30 points
+   * - supply_current
+     - 600 uA
+     - 745.9 uA
+     - ss_rbcs, 100 C, 1.32 V (least 334.2 uA at ss, -20 C, 1.08 V)
+     - missed at 5 of 30 points
+   * - gain_drift_wide (stretch)
+     - -3 to +3 %
+     - -15.14 %
+     - ff_rwcs, 125 C, 1.08 V
+     - missed at 59 of 105 points
+
+The drift splits into a supply term and a temperature term, given below at
+tt and at ff_rwcs from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 27 C, 1.08 V
+     - 27 C, 1.32 V
+     - -20 C, 1.2 V
+     - 100 C, 1.2 V
+     - 100 C, 1.08 V
+   * - tt
+     - -3.7 %
+     - +3.2 %
+     - +2.4 %
+     - -3.3 %
+     - -7.5 %
+   * - ff_rwcs
+     - -4.2 %
+     - +3.6 %
+     - +4.8 %
+     - -7.0 %
+     - -11.6 %
+
+The drain switch's drop at +100 mV, printed by the linearity bench of the
+same run, is 33.5 mV at most (ss_rbcs, 100 C, 1.08 V) and 21.5 mV at ss,
+-20 C, 1.08 V, the point of design review C1.
+
+1.4 Headroom
+------------
+
+The headroom bench prints VDS - VDSsat of the signal path at +100 mV, after
+the trim search, and the squarer's overdrive VOV0 = 2 ID / gm at 0 mV. The
+table gives the devices with the least margin. Each column is one run of
+``signoff sim signoff/gmr_amp.toml headroom --schematic`` at commit 2d665df
+at the corner, temperature and supply named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Squarer, loaded side
+     - Shunt, loaded side
+     - Follower, rising side
+     - Follower source
+     - Its cascode
+     - VOV0
+   * - tt, 27 C, 1.2 V
+     - 240 mV
+     - 97 mV
+     - 18 mV
+     - 51 mV
+     - 280 mV
+     - 182 mV
+   * - ff_rwcs, -20 C, 1.08 V
+     - 131 mV
+     - 162 mV
+     - -68 mV
+     - 29 mV
+     - 326 mV
+     - 137 mV
+   * - ss, -20 C, 1.08 V
+     - 217 mV
+     - 91 mV
+     - 120 mV
+     - 26 mV
+     - 214 mV
+     - 139 mV
+   * - ff, 100 C, 1.08 V
+     - -9 mV
+     - 74 mV
+     - -72 mV
+     - 54 mV
+     - 63 mV
+     - 262 mV
+   * - ff_rwcs, 100 C, 1.08 V
+     - 1 mV
+     - 113 mV
+     - -113 mV
+     - 56 mV
+     - 135 mV
+     - 236 mV
+   * - ss_rbcs, 100 C, 1.08 V
+     - 76 mV
+     - 4 mV
+     - 118 mV
+     - 13 mV
+     - -20 mV
+     - 264 mV
+   * - ss_rbcs, 100 C, 1.32 V
+     - 268 mV
+     - -11 mV
+     - 142 mV
+     - 81 mV
+     - 125 mV
+     - 278 mV
+
+VOV0 is 137 mV at ff_rwcs, -20 C and 264 to 278 mV at ss_rbcs, 100 C, so the
+squarer-on condition of 0.20 V at the cold end (design review C4) fails, and
+raising it would double the overdrive at the hot end, where the squarer and
+the rising-side follower already have no room at 1.08 V.
+
+1.5 What limits the unmet rows
+------------------------------
+
+Drift. The supply term alone is -3.7 to -4.2 % at 1.08 V and +3.1 to +3.6 %
+at 1.32 V, which uses the whole budget at 27 C. The core's drain on RB and
+the PMOS mirror pass VDD into IB through their output resistance in spite of
+the self-cascodes (design review B5). The temperature term adds +2.4 to
++4.8 % at -20 C and -2.9 to -7.0 % at 100 C at 1.2 V, the residue of the
+open-loop cancellation of gm x RL (B1). At 100 C and 1.08 V the rising-side
+follower leaves saturation, and the gain falls further.
+
+Linearity. The worst points are the fast corners at 100 C and 1.08 V, where
+the rising-side follower is 72 to 113 mV out of saturation and the squarer
+has no margin, so the follower loop no longer holds X. At the cold end VOV0
+is below 0.20 V, and the weaker squarer device nearly turns off at full
+scale, which gives 0.39 to 0.51 % at ff_rwcs, -20 C.
+
+Supply current. The constant-gm bias raises the current at hot and low sheet
+resistance (design review R2), to 745.9 uA at ss_rbcs, 100 C, 1.32 V, with
+the squarer gated half of each period.
+
+1.6 The next attempt
+--------------------
+
+Against its limit, linearity is the largest miss (4.4 times its limit), then
+drift (2.9 times) and supply current (1.24 times). Both of the larger misses
+come from the column from VDD to ground at 1.08 V and 100 C and from the
+open-loop bias, which a different bias of the squarer cannot remove
+(architecture plan, section 3.0). The second attempt is therefore the
+complementary stage of section 3.9, as planned. It has no follower column, its
+gain is locked by a replica loop, and in simulation with ideal loops it gave
+0.135 % of linearity and 84 to 162 uA of core current. It must first show its
+supply current with the VR driver counted (design review D5), because that is
+where its own budget is tightest.
+
+1.7 Bench times
+---------------
+
+One run of each bench at tt, 27 C, 1.2 V on the schematic, timed with
+``signoff sim signoff/gmr_amp.toml BENCH --schematic --corner tt --at temp=27
+--at vdd=1.2`` at commit 2d665df, took the times below. CI prints the same
+times in its log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time
+   * - trim
+     - 4.9 s
+   * - drift
+     - 5.8 s
+   * - linearity
+     - 7.6 s
+   * - supply
+     - 11.4 s
+
+The whole ``signoff run signoff/gmr_amp.toml`` of 170 runs took 171 s on
+8 cores at commit 2d665df.
