@@ -5,7 +5,9 @@
 * VDS - VDSsat of every device of the signal path and the follower sources
 * at +100 mV (the staircase's last level), after the trim search, and the
 * squarer's overdrive 2 ID / gm at 0 mV (its middle level). Device names are
-* the schematic's, so the bench runs on the schematic only.
+* the schematic's, so the bench runs on the schematic only. The follower
+* source and its cascode are read on the N side, whose shunt gate, and so
+* whose follower drain, sits highest at +100 mV.
 
 .control
 .include search.inc
@@ -24,8 +26,8 @@ let shunt = v(xdut.xn) - @n.xdut.xmsn.nsg13_lv_nmos[vdss]
 let shunt_low = v(xdut.xp) - @n.xdut.xmsp.nsg13_lv_nmos[vdss]
 let follower_rising = v(xdut.fp) - v(xdut.xp) - @n.xdut.xmfp.nsg13_lv_nmos[vdss]
 let follower_falling = v(xdut.fn) - v(xdut.xn) - @n.xdut.xmfn.nsg13_lv_nmos[vdss]
-let source = v(vdd) - v(xdut.lsp) - abs(@n.xdut.xmlp0.nsg13_lv_pmos[vdss])
-let cascode = v(xdut.lsp) - v(xdut.fp) - abs(@n.xdut.xmcp.nsg13_lv_pmos[vdss])
+let source = v(vdd) - v(xdut.lsn) - abs(@n.xdut.xmln0.nsg13_lv_pmos[vdss])
+let cascode = v(xdut.lsn) - v(xdut.fn) - abs(@n.xdut.xmcn.nsg13_lv_pmos[vdss])
 let overdrive = 2 * @n.xdut.xma.nsg13_lv_nmos[ids] / @n.xdut.xma.nsg13_lv_nmos[gm]
 foreach name squarer squarer_low shunt shunt_low follower_rising follower_falling source cascode
   meas tran margin find $name at=44.95n
