@@ -182,9 +182,11 @@ same run, is 33.5 mV at most (ss_rbcs, 100 C, 1.08 V) and 21.5 mV at ss,
 
 The headroom bench prints VDS - VDSsat of the signal path at +100 mV, after
 the trim search, and the squarer's overdrive VOV0 = 2 ID / gm at 0 mV. The
-table gives the devices with the least margin. Each column is one run of
-``signoff sim signoff/gmr_amp.toml headroom --schematic`` at commit 2d665df
-at the corner, temperature and supply named.
+table gives the devices with the least margin. The follower source and its
+cascode are those of the falling side, whose shunt gate sits highest. Each
+row is one run of ``signoff sim signoff/gmr_amp.toml headroom --schematic``
+at commit d82a3b2, whose schematic is that of commit 2d665df, at the corner,
+temperature and supply named.
 
 .. list-table::
    :header-rows: 1
@@ -200,50 +202,50 @@ at the corner, temperature and supply named.
      - 240 mV
      - 97 mV
      - 18 mV
-     - 51 mV
-     - 280 mV
+     - 49 mV
+     - 173 mV
      - 182 mV
    * - ff_rwcs, -20 C, 1.08 V
      - 131 mV
      - 162 mV
      - -68 mV
-     - 29 mV
-     - 326 mV
+     - 28 mV
+     - 213 mV
      - 137 mV
    * - ss, -20 C, 1.08 V
      - 217 mV
      - 91 mV
      - 120 mV
-     - 26 mV
-     - 214 mV
+     - 24 mV
+     - 103 mV
      - 139 mV
    * - ff, 100 C, 1.08 V
      - -9 mV
      - 74 mV
      - -72 mV
-     - 54 mV
-     - 63 mV
+     - 49 mV
+     - -23 mV
      - 262 mV
    * - ff_rwcs, 100 C, 1.08 V
      - 1 mV
      - 113 mV
      - -113 mV
-     - 56 mV
-     - 135 mV
+     - 54 mV
+     - 51 mV
      - 236 mV
    * - ss_rbcs, 100 C, 1.08 V
      - 76 mV
      - 4 mV
      - 118 mV
-     - 13 mV
-     - -20 mV
+     - -4 mV
+     - -105 mV
      - 264 mV
    * - ss_rbcs, 100 C, 1.32 V
      - 268 mV
      - -11 mV
      - 142 mV
-     - 81 mV
-     - 125 mV
+     - 78 mV
+     - 33 mV
      - 278 mV
 
 VOV0 is 137 mV at ff_rwcs, -20 C and 264 to 278 mV at ss_rbcs, 100 C, so the
@@ -260,7 +262,8 @@ the PMOS mirror pass VDD into IB through their output resistance in spite of
 the self-cascodes (design review B5). The temperature term adds +2.4 to
 +4.8 % at -20 C and -2.9 to -7.0 % at 100 C at 1.2 V, the residue of the
 open-loop cancellation of gm x RL (B1). At 100 C and 1.08 V the rising-side
-follower leaves saturation, and the gain falls further.
+follower and the falling side's leg cascode leave saturation, and the gain
+falls further.
 
 Linearity. The worst points are the fast corners at 100 C and 1.08 V, where
 the rising-side follower is 72 to 113 mV out of saturation and the squarer
