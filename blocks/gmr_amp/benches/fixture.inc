@@ -2,7 +2,7 @@
 * fixture.inc : supply, clock, trim, input and loads of gmr_amp
 * =============================================================================
 
-* input common mode of the sizing study's pick ("gmr_amp: sizing study", section 1)
+* input common mode that the sizing study chose for the drawn candidate (doc/attempts.rst 1.2)
 .param vcm = 0.717
 
 * code: trim code, TRIM3 the most significant bit

@@ -272,7 +272,7 @@ The repository is organised as follows. Everything under `build/` is generated.
 | `blocks/gmr_amp/` | gmr_amp schematic and its benches                              |
 | `signoff/`        | `signoff` configurations, limits and the pending list          |
 | `tests/`          | pytest cases                                                   |
-| `tests/cases/`    | generators of small layouts for the tests                      |
+| `tests/cases/`    | test inputs: small-layout generators, a behavioural gmr_amp    |
 | `tests/fixtures/` | fixed input files of the tests                                 |
 | `tests/faults/`   | patches that plant a known fault for `signoff` to catch        |
 | `doc/`            | design documents                                               |
