@@ -51,17 +51,20 @@ of the core's diode.
 candidate without the core's self-cascode and with an 8-unit level shift.
 In the study itself that candidate's follower source and its cascode fail
 their headroom, and it drifts by +34.85 % at ff_rwcs, -20 C, 1.32 V
-(``doc/sizing.rst``, section 1), so no trim code could hold its gain. It was
-not drawn. The schematic keeps the self-cascoded core and the 4-unit shift of
+(``doc/sizing.rst``, section 1), and its trim search runs to code 0 at
+ff_rwcs (section 3 there). It was not drawn. The search calibrates every candidate for VOV0 = 0.20 V at
+ff_rwcs, -20 C (design review C4), which raises the overdrive at ss_rbcs,
+100 C past the room that 1.08 V leaves, and its self-cascoded candidates then
+drift by -50 to +60 % (``doc/sizing.rst``, section 3).
+
+The schematic therefore keeps the self-cascoded core and the 4-unit shift of
 the study's third candidate before the gated conditions were added (L 1 um,
 core L 1 um, K 4, VOV0 0.2 V, MS/MA 1, self-cascode x8, shift 4 units, from
-``make sizing`` at commit 4780d0e), with the squarer, follower and shunt
-devices 1.17 times wider, so that the trim lands near code 8 at tt, 27 C. The
-study predicts -50 to +60 % of drift for its best self-cascoded candidate
-with cascoded legs (``doc/sizing.rst``, section 3), far from what the
-schematic gives below, so the study's model of the legs does not match the
-drawn circuit. The 10 %
-agreement of architecture 5.1 is held in the next issue.
+``make sizing`` at commit 4780d0e), which set VOV0 at tt, 27 C. Its squarer,
+follower and shunt devices are 1.17 times wider, so that the trim lands near
+code 8 at tt, 27 C. It gives up the squarer-on condition (section 1.4) to
+keep headroom at the hot end. The agreement of the study with this schematic
+(architecture plan, section 5.1) is held in the next issue.
 
 The sizes are listed below. Widths and lengths are in um, and every MOS
 device is an lv device with fingers of 5 um or less.
