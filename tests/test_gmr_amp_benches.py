@@ -2,6 +2,7 @@
 # test_gmr_amp_benches.py : gmr_amp benches on a behavioural amplifier
 # =============================================================================
 
+import math
 import re
 import shutil
 
@@ -23,13 +24,33 @@ def ideal(**values):
     return text
 
 
-def run(bench, folder, dut, temp=27, vdd=1.2):
-    """One bench with the given amplifier at one temperature and supply."""
+def loaded(text, ohms):
+    """The amplifier with its outputs driven through ohms, so that with the
+    fixture's 200 fF each output settles with one time constant."""
+    for side in ("p", "n"):
+        driver = "b%s OUT%s VSS v" % (side, side.upper())
+        assert driver in text
+        text = text.replace(driver, "r%s s%s OUT%s %g\nb%s s%s VSS v"
+                            % (side, side, side.upper(), ohms, side, side))
+    return text
+
+
+def run_all(bench, folder, dut, temp=27, vdd=1.2):
+    """One bench with the given amplifier at one temperature and supply:
+    every value printed under each name, in order."""
     for fragment in BENCHES.glob("*.inc"):
         shutil.copy(fragment, folder)
     title, _, body = (BENCHES / bench).read_text().partition("\n")
     deck = "\n".join([title, ".param vdd = %g" % vdd, ".temp %g" % temp, dut, body])
-    return dict(spice.figures(spice.run(deck, str(folder))))
+    values = {}
+    for name, value in spice.figures(spice.run(deck, str(folder))):
+        values.setdefault(name, []).append(value)
+    return values
+
+
+def run(bench, folder, dut, temp=27, vdd=1.2):
+    """The last value printed under each name."""
+    return {name: values[-1] for name, values in run_all(bench, folder, dut, temp, vdd).items()}
 
 
 def fit(gain, cubic):
@@ -103,6 +124,30 @@ def test_supply_against_hand_value(tmp_path):
     # 110 uA in the resistor at 1.32 V, and 200 uA for half of each period
     figures = run("supply.sp", tmp_path, ideal(gain0=3.6), vdd=1.32)
     assert figures["idd_avg_ua"] == pytest.approx(110 + 100, rel=5e-3)
+
+
+@pytest.mark.parametrize("ohms", [1000, 2000])
+def test_settling_against_one_time_constant(tmp_path, ohms):
+    # 0.4 % of a step is left after ln(250) = 5.52 time constants of RL x 200 fF
+    figures = run_all("settling.sp", tmp_path, loaded(ideal(gain0=3.6), ohms))
+    expected = 1e9 * ohms * 200e-15 * math.log(250)
+    assert len(figures["t_settle_ns"]) == 12
+    for value in figures["t_settle_ns"]:
+        assert value == pytest.approx(expected, abs=0.02)
+
+
+def test_settling_excursions_are_the_largest_of_any_edge(tmp_path):
+    # PB steps 5 mV after +100 mV and 10 mV after -100 mV, the last edge's
+    # sign; X steps 20 mV on XP, the larger, at every edge
+    figures = run_all("settling.sp", tmp_path, ideal(gain0=3.6))
+    assert figures["pb_excursion_mv"] == [pytest.approx(10.0, abs=0.05)]
+    assert figures["x_excursion_mv"] == [pytest.approx(20.0, abs=0.3)]
+
+
+def test_output_that_never_settles_takes_the_whole_phase(tmp_path):
+    # 10 kohm gives 11 ns, longer than the 5 ns phases of the burst
+    figures = run_all("settling.sp", tmp_path, loaded(ideal(gain0=3.6), 10000))
+    assert figures["t_settle_ns"][2:] == [pytest.approx(4.99, abs=0.01)] * 10
 
 
 # -----------------------------------------------------------------------------

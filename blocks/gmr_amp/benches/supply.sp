@@ -7,7 +7,7 @@
 
 .control
 .include search.inc
-alterparam stairs = 0
+alterparam mode = 1
 reset
 option temp = $runtemp
 tran 20p 101n 0 20p

@@ -209,7 +209,7 @@ bash .ci/run
 |---------|--------------------------------------------|-----------------------------------------------|
 | Build   | `make all PYTHON=build/venv/bin/python`    | exit code 0                                   |
 | Tests   | `build/venv/bin/python -m pytest -q tests` | exit code 0 (no tests collected is a failure) |
-| Benches | `signoff sim signoff/gmr_amp.toml BENCH --schematic --corner tt --at temp=27 --at vdd=1.2`, once for each row bench | exit code 0, its time printed |
+| Benches | `signoff sim signoff/gmr_amp.toml BENCH --schematic --corner tt --at temp=27 --at vdd=1.2 --samples 0`, once for each row bench | exit code 0, its time printed |
 | Signoff | `signoff run signoff/gmcells.toml`         | exit code 0 and a last line of PASS or OPEN   |
 | Signoff | `signoff run signoff/gmr_amp.toml`         | exit code 0 and a last line of PASS or OPEN   |
 
@@ -254,9 +254,14 @@ The benches in `blocks/gmr_amp/benches/` are plain ngspice decks that `signoff/g
 | `drift`     | `gain_vv` and `drift_pct` at the run's temperature and supply          | gain_drift       |
 | `linearity` | `deviation_pct`, and `switch_drop_mv` of the OUTN switch at +100 mV    | linearity        |
 | `supply`    | `idd_avg_ua` over 10 periods of a 100 MHz CLK, input toggling          | supply_current   |
+| `settling`  | `t_settle_ns` of two single edges and ten 100 MHz edges, and the excursions of PB and X | settling |
+| `offset`    | `vos_mv`, the input at which the best-fit line crosses zero            | offset           |
+| `startup`   | `t_start_ns` after a 1 us supply ramp from 0 V, checked against IB     | startup          |
 | `headroom`  | VDS - VDSsat of the signal path at +100 mV, VOV0 at 0 mV               | none, on demand  |
 
-The headroom bench reads devices by their schematic names, so it runs only with `signoff sim signoff/gmr_amp.toml headroom --schematic`. The tests run the four row benches on a behavioural amplifier (`tests/cases/gmr_amp_ideal.sp`) against hand values, and compare the trim search on the schematic at tt with all 16 codes stepped in one run.
+The headroom and start-up benches read devices by their schematic names, so they run only on the schematic; the headroom bench has no row and runs with `signoff sim signoff/gmr_amp.toml headroom --schematic`. The settling bench takes the settled value of each input from its single edge, 20 ns after CLK rises, and reports a whole CLK-high phase (4.99 ns) when the output never enters the 0.4 % band in it. The start-up bench prints a start-up time of 10^6 ns, past any limit, when the current that the ramp settles to differs from the running point's IB by more than 1 % or IB lies outside a factor of 2 of its design value.
+
+The tests run the row benches on a behavioural amplifier (`tests/cases/gmr_amp_ideal.sp`) against hand values, among them the settling of one time constant, compare the trim search on the schematic at tt with all 16 codes stepped in one run, hold the offset's sigma over 12 seeds to the study's Pelgrom sum within a factor of 2, fail the start-up bench on a copy of the netlist without its start-up device, and hold the sizing study's gain and temperature coefficients at tt to the schematic within 10 % (`tests/test_gmr_amp_study.py`).
 
 ## 9. Repository layout
 
