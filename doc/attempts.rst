@@ -62,9 +62,9 @@ the study's third candidate before the gated conditions were added (L 1 um,
 core L 1 um, K 4, VOV0 0.2 V, MS/MA 1, self-cascode x8, shift 4 units, from
 ``make sizing`` at commit 4780d0e), which set VOV0 at tt, 27 C. Its squarer,
 follower and shunt devices are 1.17 times wider, so that the trim lands near
-code 8 at tt, 27 C. It gives up the squarer-on condition (section 1.4) to
-keep headroom at the hot end. The agreement of the study with this schematic
-(architecture plan, section 5.1) is held in the next issue.
+code 8 at tt, 27 C. It gives up the squarer-on condition (section 1.6) to
+keep headroom at the hot end. The study is held to this schematic in
+section 1.5 (architecture plan, section 5.1).
 
 The sizes are listed below. Widths and lengths are in um, and every MOS
 device is an lv device with fingers of 5 um or less.
@@ -110,11 +110,12 @@ device is an lv device with fingers of 5 um or less.
 ----------------------------
 
 Every figure below is from ``signoff run signoff/gmr_amp.toml`` at commit
-2d665df, which holds each row on the schematic at the five corners and at
-every temperature and supply of the row. The trim search kept code 6 at tt,
-ff and ff_rwcs and code 7 at ss and ss_rbcs. Settling, offset and start-up
-have no bench yet (next issue), and model tracking waits for the Verilog-A
-model.
+79cbb48, which holds each row on the schematic at the five corners and at
+every temperature and supply of the row, and the offset row over 40 seeded
+mismatch samples at tt. The schematic is that of commit 2d665df, and the rows
+measured there gave the same figures. The trim search kept code 6 at tt, ff
+and ff_rwcs and code 7 at ss and ss_rbcs. Model tracking waits for the
+Verilog-A model.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +146,21 @@ model.
      - 745.9 uA
      - ss_rbcs, 100 C, 1.32 V (least 334.2 uA at ss, -20 C, 1.08 V)
      - missed at 5 of 30 points
+   * - settling
+     - 2.5 ns
+     - 8.42 ns
+     - ff_rwcs, 100 C, 1.32 V, single edge (least 4.27 ns at ss_rbcs, 27 C, 1.32 V)
+     - missed at every point and edge
+   * - offset
+     - -10 to +10 mV
+     - -4.84 mV (mean - 3 sigma)
+     - tt, 27 C, 1.2 V, 40 samples (mean + 3 sigma +4.52 mV)
+     - met
+   * - startup
+     - 1000 ns
+     - 204 ns
+     - ss, -20 C, 1.32 V
+     - met at every point
    * - gain_drift_wide (stretch)
      - -3 to +3 %
      - -15.14 %
@@ -180,7 +196,88 @@ The drain switch's drop at +100 mV, printed by the linearity bench of the
 same run, is 33.5 mV at most (ss_rbcs, 100 C, 1.08 V) and 21.5 mV at ss,
 -20 C, 1.08 V, the point of design review C1.
 
-1.4 Headroom
+1.4 Settling, offset and start-up
+---------------------------------
+
+The settling bench measures two single edges after 50 ns of CLK low, at +100
+and -100 mV, and the ten edges of a 100 MHz burst with the input alternating.
+The single edges settle in 4.27 to 8.42 ns. No edge of the burst enters the
+0.4 % band of the single edges' settled values before CLK falls, so each
+reads 4.99 ns, the whole CLK-high phase. In a 100 MHz clock the output
+therefore starts each phase from rest and ends it before it has settled.
+
+A single pole of RL x CL would settle to 0.4 % in ln(250) = 5.52 time
+constants. With RL of two rppd units at ff_rwcs, -20 C (1202 ohm,
+``doc/sizing.rst`` section 4) and CL of the 200 fF load and about 40 fF of
+the drain switch (design review C1), that is 1.6 ns. The single edges at
+ff_rwcs, -20 C, 1.08 V take 6.03 and 6.09 ns, nearly 4 times as long, so the
+output pole is not what limits settling. At each edge X moves by 100 to
+150 mV against its value at the end of the phase, while PB moves by 0.56 to
+0.65 mV at ff_rwcs, -20 C and by 4.56 mV at most (ff, 100 C, 1.32 V). The
+cascoded legs keep the step off PB (design review C2), but the follower loop
+must return X after the squarer takes up its current, and its recovery is
+read here as the slow part of the edge. That reading rests on the
+excursions, not on a run that separates the loop's pole.
+
+The offset over 40 samples has a mean of -0.16 mV and a sigma of 1.56 mV, so
+its 3-sigma band is -4.84 to +4.52 mV. The study's Pelgrom sum for the drawn
+sizes is 1.94 mV (squarer pair 0.84, follower pair 1.68, legs 0.34 and loads
+0.31 mV), which ``tests/test_gmr_amp_offset.py`` holds within a factor of 2
+of the sigma of 12 seeded samples. The trim codes of the 40 samples are 5 to
+7.
+
+The core starts in every run of the start-up bench, within 204 ns of the end
+of the ramp, and the current it settles to agrees with IB of the running
+point within 0.52 %. IB runs from 25.6 uA (ss, -20 C, 1.08 V) to 70.7 uA
+(ff, 100 C, 1.32 V), 0.65 to 1.79 times its 39.5 uA at tt, 27 C, 1.2 V.
+``tests/test_gmr_amp_startup.py`` removes the start-up device from a copy of
+the netlist, and the bench then fails, because the ramp leaves the core off
+while the operating point finds it running.
+
+1.5 The study held to the schematic
+-----------------------------------
+
+``tests/test_gmr_amp_study.py`` runs the study's circuit (``gmcells.sizing``)
+and the schematic at the drawn sizes, at tt, 1.2 V, code 8, at -20, 27 and
+100 C, and compares the gain at 27 C and the changes from -20 to 100 C given
+below. The figures are from that test at commit 79cbb48. gm is taken at the
+27 C current by the square law.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Study
+     - Schematic
+     - Agreement
+   * - Gain at 27 C, code 8
+     - 4.579 V/V
+     - 4.164 V/V
+     - 10.0 %, at the limit of 10 %
+   * - gm at constant current
+     - -25.9 %
+     - -25.4 %
+     - 1.8 %
+   * - RL
+     - +1.31 %
+     - +1.32 %
+     - 0.5 %
+   * - Bias current IB
+     - +75.5 %
+     - +90.1 %
+     - 16 %, missed
+   * - Gain, trim held
+     - -6.89 %
+     - -5.67 %
+     - 1.22 points against the 2.44 allowed (10 % of the uncompensated -24.4 %)
+
+The study's bias current rises less over temperature than the schematic's.
+Its legs have a cascode a unit and an ideal gate drive for the switches, and
+the schematic shares one cascode a side and drives the switches from the
+bootstrap, so the legs' output resistance and the follower drain differ. The
+case is kept as a listed miss in the test and on ``signoff/pending``.
+
+1.6 Headroom
 ------------
 
 The headroom bench prints VDS - VDSsat of the signal path at +100 mV, after
@@ -256,7 +353,7 @@ squarer-on condition of 0.20 V at the cold end (design review C4) fails, and
 raising it would double the overdrive at the hot end, where the squarer and
 the rising-side follower already have no room at 1.08 V.
 
-1.5 What limits the unmet rows
+1.7 What limits the unmet rows
 ------------------------------
 
 Drift. The supply term alone is -3.7 to -4.2 % at 1.08 V and +3.1 to +3.6 %
@@ -278,27 +375,36 @@ Supply current. The constant-gm bias raises the current at hot and low sheet
 resistance (design review R2), to 745.9 uA at ss_rbcs, 100 C, 1.32 V, with
 the squarer gated half of each period.
 
-1.6 The next attempt
+Settling. The single edges take 4.27 to 8.42 ns, against 1.6 ns for the
+output pole alone, and the slow part follows X's return after each edge
+(section 1.4). The worst points are at 100 C, where the follower and its
+legs have the least headroom (section 1.6).
+
+1.8 The next attempt
 --------------------
 
 Against its limit, linearity is the largest miss (4.4 times its limit), then
-drift (2.9 times) and supply current (1.24 times). Both of the larger misses
-come from the column from VDD to ground at 1.08 V and 100 C and from the
-open-loop bias, which a different bias of the squarer cannot remove
-(architecture plan, section 3.0). The second attempt is therefore the
-complementary stage of section 3.9, as planned. It has no follower column, its
-gain is locked by a replica loop, and in simulation with ideal loops it gave
-0.135 % of linearity and 84 to 162 uA of core current. It must first show its
-supply current with the VR driver counted (design review D5), because that is
-where its own budget is tightest.
+settling (3.4 times), drift (2.9 times) and supply current (1.24 times).
+Offset and start-up are met. Linearity and drift come from the column from
+VDD to ground at 1.08 V and 100 C and from the open-loop bias, which a
+different bias of the squarer cannot remove (architecture plan, section 3.0),
+and settling from the follower loop that the squarer's turn-on disturbs. The
+second attempt is therefore the complementary stage of section 3.9, as
+planned. It has no follower loop, its gain is locked by a replica loop, and
+in simulation with ideal loops it gave 0.135 % of linearity and 84 to 162 uA
+of core current. It must fix linearity first, and it must show its settling
+through the block's own phase generator early, because its 2.41 ns with ideal
+phases leaves the least margin of its rows (design review D3), together with
+its supply current with the VR driver counted (D5).
 
-1.7 Bench times
+1.9 Bench times
 ---------------
 
 One run of each bench at tt, 27 C, 1.2 V on the schematic, timed with
 ``signoff sim signoff/gmr_amp.toml BENCH --schematic --corner tt --at temp=27
---at vdd=1.2`` at commit 2d665df, took the times below. CI prints the same
-times in its log.
+--at vdd=1.2``, took the times below, the first four at commit 2d665df and
+the last three at commit 79cbb48 with ``--samples 0``, so that the offset
+bench ran once. CI prints the same times in its log.
 
 .. list-table::
    :header-rows: 1
@@ -313,6 +419,12 @@ times in its log.
      - 7.6 s
    * - supply
      - 11.4 s
+   * - settling
+     - 14.0 s
+   * - offset
+     - 7.3 s
+   * - startup
+     - 2.5 s
 
-The whole ``signoff run signoff/gmr_amp.toml`` of 170 runs took 171 s on
-8 cores at commit 2d665df.
+The whole ``signoff run signoff/gmr_amp.toml`` of 270 runs took 263 s on
+8 cores at commit 79cbb48.

@@ -29,8 +29,11 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
      - The follower current and the bias run in both phases, and only the
        squarer's drains are gated (architecture plan, section 3.4). The
        legs are cascoded and the shunt gate's step is fed forward (C2).
-     - Not built yet. The settling bench on the schematic and after
-       extraction, with the excursion of PB printed.
+     - The settling bench prints PB's largest excursion after any edge. On
+       the schematic of the first attempt it is 0.65 mV at most at ff_rwcs,
+       -20 C and 4.56 mV at most at every point (``signoff run
+       signoff/gmr_amp.toml`` at commit 79cbb48, ``doc/attempts.rst``
+       section 1.4). The row after extraction waits for the layout.
    * - R2
      - The constant-gm bias raises the current at hot, low-resistance
        corners well past the 600 uA budget set at tt and 27 C.
@@ -59,7 +62,7 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
        compares the loaded side's drop with the square law at one point.
        On the schematic the headroom bench finds the rising-side follower
        up to 113 mV out of saturation at 100 C and 1.08 V
-       (``doc/attempts.rst`` section 1.4).
+       (``doc/attempts.rst`` section 1.6).
    * - R4
      - Short-channel terms and the overdrive swing over temperature break the
        first-order cancellation of drift and raise the linearity error.
@@ -93,7 +96,10 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
        worse. The sum gives 6.3 mV at L = 1 um and 32 mV at 0.13 um
        (``make sizing`` at commit 4780d0e). ``tests/test_sizing_mismatch.py`` and
        ``test_pelgrom_sum_against_hand_value`` hold the coefficients and the
-       sum to hand values. The 300-sample offset bench is not built yet.
+       sum to hand values. On the schematic of the first attempt the offset
+       bench gives a sigma of 1.56 mV over 40 samples, a 3-sigma band of
+       -4.84 to +4.52 mV, against a Pelgrom sum of 1.94 mV for the drawn
+       sizes (``doc/attempts.rst`` section 1.4).
    * - R7
      - Stepping every trim code in every run does not fit the CI time.
      - medium
@@ -101,7 +107,7 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
        bench timed once.
      - The trim bench's search, and each bench timed once at tt in
        ``.ci/run``. The whole run of the schematic rows, 170 runs, took
-       171 s on 8 cores (``doc/attempts.rst`` section 1.7). The search on
+       171 s on 8 cores (``doc/attempts.rst`` section 1.9). The search on
        the schematic keeps the same code as all 16 codes stepped in one
        run (``tests/test_gmr_amp_trim.py``).
    * - R8
@@ -161,8 +167,11 @@ yet, so no simulation was run for them. Each case is kept on
        follower current agrees within 1 % with IB of the running operating
        point at the same code, temperature and supply, and that IB lies near
        its design value.
-     - Holds for the plan by reading. Not built yet, on the pending row
-       ``gmr_amp:spec:startup``.
+     - The start-up bench follows the rule. On the schematic of the first
+       attempt the core starts within 204 ns at every point and settles
+       within 0.52 % of the running IB, and a copy of the netlist without the
+       start-up device fails (``tests/test_gmr_amp_startup.py``,
+       ``doc/attempts.rst`` section 1.4).
    * - S2
      - The headroom condition leaves out the follower's own saturation. MF's
        drain sits at the shunt device's VGS, which at full scale on the
@@ -175,7 +184,7 @@ yet, so no simulation was run for them. Each case is kept on
        scale as a condition. The rising side fails (-84 mV at ff_rwcs, 100 C,
        1.08 V, best candidate of ``make sizing`` at commit 4780d0e), and on
        the schematic of the first attempt by 113 mV at the same point
-       (``doc/attempts.rst`` section 1.4). The study also tries an rppd level shift of
+       (``doc/attempts.rst`` section 1.6). The study also tries an rppd level shift of
        4 or 8 units from MF's drain to MS's gate, fed by a copy of the core.
        It helps, but it takes headroom from the follower source. The item
        stays on ``release:study:sizing``.
@@ -254,7 +263,7 @@ records the alternatives studied was read against the plan by one reviewer
 after the studies"). The table gives each case, the fix and the run that
 covers it. Figures are from ``signoff run signoff/gmr_amp.toml`` at commit
 2d665df on the schematic of the first attempt, and from the headroom runs
-named in ``doc/attempts.rst`` section 1.4.
+named in ``doc/attempts.rst`` section 1.6.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +284,7 @@ named in ``doc/attempts.rst`` section 1.4.
      - The linearity bench prints the drop of the loaded side's switch at
        +100 mV at every corner, temperature and supply. It is 33.5 mV at
        most (ss_rbcs, 100 C, 1.08 V) and 21.5 mV at ss, -20 C, 1.08 V. The
-       headroom table of ``doc/attempts.rst`` section 1.4 gives the margins
+       headroom table of ``doc/attempts.rst`` section 1.6 gives the margins
        behind it.
    * - C2
      - Every rising edge steps the shunt gates, which kicks PB through the
@@ -283,8 +292,11 @@ named in ``doc/attempts.rst`` section 1.4.
      - high
      - The follower legs are cascoded on PC, and a 3 um by 3 um cap_cmim
        from CLK to each shunt gate feeds the step forward.
-     - Drawn, not measured yet. The settling bench of the next issue prints
-       the excursion of PB and of X after each edge at ff_rwcs, -20 C.
+     - The settling bench prints the excursions of PB and of X after every
+       edge. At ff_rwcs, -20 C PB moves 0.56 to 0.65 mV and X 105 to 136 mV,
+       and the single edges take 5.69 to 6.09 ns against 2.5 ns
+       (``signoff run signoff/gmr_amp.toml`` at commit 79cbb48). The step is
+       kept off PB, but the turn-on is not inside its budget.
    * - C3
      - A continuous quarter-scale replica breaks the current budget, and its
        offset exceeds the trim range.
