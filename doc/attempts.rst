@@ -207,17 +207,18 @@ reads 4.99 ns, the whole CLK-high phase. In a 100 MHz clock the output
 therefore starts each phase from rest and ends it before it has settled.
 
 A single pole of RL x CL would settle to 0.4 % in ln(250) = 5.52 time
-constants. With RL of two rppd units at ff_rwcs, -20 C (1202 ohm,
-``doc/sizing.rst`` section 4) and CL of the 200 fF load and about 40 fF of
-the drain switch (design review C1), that is 1.6 ns. The single edges at
-ff_rwcs, -20 C, 1.08 V take 6.03 and 6.09 ns, nearly 4 times as long, so the
-output pole is not what limits settling. At each edge X moves by 100 to
-150 mV against its value at the end of the phase, while PB moves by 0.56 to
-0.65 mV at ff_rwcs, -20 C and by 4.56 mV at most (ff, 100 C, 1.32 V). The
-cascoded legs keep the step off PB (design review C2), but the follower loop
-must return X after the squarer takes up its current, and its recovery is
-read here as the slow part of the edge. That reading rests on the
-excursions, not on a run that separates the loop's pole.
+constants. The study's operating point of the drawn sizes at tt, 27 C, 1.2 V
+gives RL = 1104 ohm and 8.9 fF at each output besides the 200 fF load, so
+the output pole alone settles in 1.27 ns. The single edges at the same point
+take 5.10 and 5.13 ns, four times as long (``tests/test_gmr_amp_study.py``,
+which holds the settling to no less than the pole and lists the factor as a
+miss), so the output pole is not what limits settling. At each edge X moves
+by 100 to 150 mV against its value at the end of the phase, while PB moves
+by 0.56 to 0.65 mV at ff_rwcs, -20 C and by 4.56 mV at most (ff, 100 C, 1.32
+V). The cascoded legs keep the step off PB (design review C2), but the
+follower loop must return X after the squarer takes up its current, and its
+recovery is read here as the slow part of the edge. That reading rests on
+the excursions, not on a run that separates the loop's pole.
 
 The offset over 40 samples has a mean of -0.16 mV and a sigma of 1.56 mV, so
 its 3-sigma band is -4.84 to +4.52 mV. The study's Pelgrom sum for the drawn
@@ -375,8 +376,8 @@ Supply current. The constant-gm bias raises the current at hot and low sheet
 resistance (design review R2), to 745.9 uA at ss_rbcs, 100 C, 1.32 V, with
 the squarer gated half of each period.
 
-Settling. The single edges take 4.27 to 8.42 ns, against 1.6 ns for the
-output pole alone, and the slow part follows X's return after each edge
+Settling. The single edges take 4.27 to 8.42 ns, against 1.27 ns for the
+output pole alone at tt, 27 C, and the slow part follows X's return after each edge
 (section 1.4). The worst points are at 100 C, where the follower and its
 legs have the least headroom (section 1.6).
 

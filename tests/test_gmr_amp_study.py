@@ -2,6 +2,7 @@
 # test_gmr_amp_study.py : sizing study held to the gmr_amp schematic
 # =============================================================================
 
+import math
 import shutil
 
 import pytest
@@ -16,6 +17,8 @@ TEMPERATURES = (-20, 27, 100)
 CODE = circuit.NOMINAL_CODE
 VCM = 0.717
 AGREEMENT = 0.10
+LOAD = 200e-15
+TURN_ON = 0.3          # ns, the plan's budget
 
 # the drawn sizes, doc/attempts.rst section 1.2
 SIZES = circuit.Sizes(squarer_l=1.0, squarer_w=43.56, follower_w=10.89, shunt_w=43.56,
@@ -77,13 +80,15 @@ def predicted(tmp_path_factory):
     deck = circuit.deck(SIZES, corners.corner("tt"), conditions, VCM)
     output = corners.run_all([("points", deck)], folder)["points"]
     names = ["%s_%s" % (name, condition.key) for condition in conditions
-             for name in ("gain", "gm", "ov", "ib", "ia", "outrest")]
+             for name in ("gain", "gm", "ov", "ib", "ia", "outrest", "cout")]
     figures = corners.read(output, names)
     at = lambda name: {c.temp: figures["%s_%s" % (name, c.key)] for c in conditions}
     gm, ov = at("gm"), at("ov")
     ids = {temp: ov[temp] * gm[temp] / 2 for temp in TEMPERATURES}
     rl = {temp: (1.2 - at("outrest")[temp]) / at("ia")[temp] for temp in TEMPERATURES}
-    return coefficients(at("gain"), gm, ids, at("ib"), rl)
+    found = coefficients(at("gain"), gm, ids, at("ib"), rl)
+    found["pole_ns"] = 1e9 * math.log(250) * rl[27] * (LOAD + at("cout")[27])
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -120,3 +125,35 @@ def test_study_agrees_with_the_schematic(predicted, simulated, name):
 def test_compensated_gain_tc_against_the_uncompensated_one(predicted, simulated):
     error = abs(predicted["gain_tc"] - simulated["gain_tc"])
     assert error <= AGREEMENT * abs(simulated["open_tc"]), (predicted, simulated)
+
+
+# -----------------------------------------------------------------------------
+# Settling against the output pole
+# -----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def single_edges(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("settling")
+    for fragment in BENCHES.glob("*.inc"):
+        shutil.copy(fragment, folder)
+    title, _, body = (BENCHES / "settling.sp").read_text().partition("\n")
+    header = [".param vdd = 1.2", ".temp 27", spice.models().rstrip(),
+              ".lib cornerCAP.lib cap_typ"]
+    deck = "\n".join([title] + header + [NETLIST.read_text(), body])
+    values = [value for name, value in spice.figures(spice.run(deck, str(folder)))
+              if name == "t_settle_ns"]
+    assert len(values) == 12
+    return values[:2]
+
+
+def test_settling_is_no_faster_than_the_output_pole(predicted, single_edges):
+    # 0.4 % of a step is left after ln(250) time constants of RL x CL, with
+    # RL and the output's own capacitance from the study's operating point
+    assert min(single_edges) >= predicted["pole_ns"], (single_edges, predicted["pole_ns"])
+
+
+# a listed miss: the single edges at tt take about 3 times the output pole
+# and the turn-on budget (signoff/pending, gmr_amp:spec:settling)
+@pytest.mark.xfail(strict=True, reason="settling set by more than the output pole")
+def test_settling_within_twice_the_output_pole_and_turn_on(predicted, single_edges):
+    assert max(single_edges) <= 2 * (predicted["pole_ns"] + TURN_ON)
