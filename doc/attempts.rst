@@ -214,8 +214,8 @@ take 5.10 and 5.13 ns, four times as long (``tests/test_gmr_amp_study.py``,
 which holds the settling to no less than the pole and lists the factor as a
 miss), so the output pole is not what limits settling. At each edge X moves
 by 100 to 150 mV against its value at the end of the phase, while PB moves
-by 0.56 to 0.65 mV at ff_rwcs, -20 C and by 4.56 mV at most (ff, 100 C, 1.32
-V). The cascoded legs keep the step off PB (design review C2), but the
+by 0.56 to 0.65 mV at ff_rwcs, -20 C and by 4.56 mV at most (ff, 100 C,
+1.32 V). The cascoded legs keep the step off PB (design review C2), but the
 follower loop must return X after the squarer takes up its current, and its
 recovery is read here as the slow part of the edge. That reading rests on
 the excursions, not on a run that separates the loop's pole.
