@@ -209,7 +209,7 @@ bash .ci/run
 |---------|--------------------------------------------|-----------------------------------------------|
 | Build   | `make all PYTHON=build/venv/bin/python`    | exit code 0                                   |
 | Tests   | `build/venv/bin/python -m pytest -q tests` | exit code 0 (no tests collected is a failure) |
-| Benches | `signoff sim signoff/gmr_amp.toml BENCH --schematic --corner tt --at temp=27 --at vdd=1.2 --samples 0`, once for each row bench | its row reads met or missed on the schematic; its time is printed |
+| Benches | `signoff sim signoff/gmr_amp.toml BENCH --schematic --corner tt --at temp=27 --at vdd=1.2 --samples 0`, once for each row bench | its line holds figures; its time is printed |
 | Signoff | `signoff run signoff/gmcells.toml`         | exit code 0 and a last line of PASS or OPEN   |
 | Signoff | `signoff run signoff/gmr_amp.toml`         | exit code 0 and a last line of PASS or OPEN   |
 
