@@ -48,23 +48,24 @@ of the core's diode.
 ---------
 
 ``make sizing`` (``doc/sizing.rst``, run at commit b853b4a) picks a
-candidate without the core's self-cascode and with an 8-unit level shift.
-In the study itself that candidate's follower source and its cascode fail
-their headroom, and it drifts by +34.85 % at ff_rwcs, -20 C, 1.32 V
+candidate without the core's self-cascode and with an 8-unit level shift. In
+the study itself that candidate's follower source and its cascode fail their
+headroom, and it drifts by +34.85 % at ff_rwcs, -20 C, 1.32 V
 (``doc/sizing.rst``, section 1), and its trim search runs to code 0 at
-ff_rwcs (section 3 there). It was not drawn. The search calibrates every candidate for VOV0 = 0.20 V at
-ff_rwcs, -20 C (design review C4), which raises the overdrive at ss_rbcs,
-100 C past the room that 1.08 V leaves, and its self-cascoded candidates then
-drift by -50 to +60 % (``doc/sizing.rst``, section 3).
+ff_rwcs (section 3 there). It was not drawn. The search calibrates every
+candidate for VOV0 = 0.20 V at ff_rwcs, -20 C (design review C4), which
+raises the overdrive at ss_rbcs, 100 C past the room that 1.08 V leaves, and
+its self-cascoded candidates then drift by -50 to +60 % (``doc/sizing.rst``,
+section 3).
 
 The schematic therefore keeps the self-cascoded core and the 4-unit shift of
 the study's third candidate before the gated conditions were added (L 1 um,
 core L 1 um, K 4, VOV0 0.2 V, MS/MA 1, self-cascode x8, shift 4 units, from
-``make sizing`` at commit 4780d0e), which set VOV0 at tt, 27 C. Its squarer,
-follower and shunt devices are 1.17 times wider, so that the trim lands near
-code 8 at tt, 27 C. It gives up the squarer-on condition (section 1.6) to
-keep headroom at the hot end. The study is held to this schematic in
-section 1.5 (architecture plan, section 5.1).
+``make sizing`` at commit 4780d0e), whose calibration set VOV0 = 0.20 V at
+tt, 27 C. Its squarer, follower and shunt devices are 1.17 times wider, so
+that the trim lands near code 8 at tt, 27 C. It gives up the squarer-on
+condition (section 1.6) to keep headroom at the hot end. The study is held
+to this schematic in section 1.5 (architecture plan, section 5.1).
 
 The sizes are listed below. Widths and lengths are in um, and every MOS
 device is an lv device with fingers of 5 um or less.
