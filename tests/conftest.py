@@ -10,8 +10,12 @@ import subprocess
 
 import pytest
 
+from gmcells import spice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
+GMR_BENCHES = ROOT / "blocks" / "gmr_amp" / "benches"
+GMR_NETLIST = BUILD / "gmr_amp" / "gmr_amp.spice"
 
 
 def make_list(target, folder=ROOT):
@@ -62,9 +66,34 @@ def inside(line):
 
 
 def bench_deck(bench, header, views):
-    """The bench with header lines and the cells' views below its title line."""
-    lines = bench.read_text().splitlines()
+    """The bench (a path or its text) with header lines and the cells' views
+    below its title line."""
+    text = bench.read_text() if isinstance(bench, pathlib.Path) else bench
+    lines = text.splitlines()
     return "\n".join([lines[0]] + header + [views] + lines[1:]) + "\n"
+
+
+def gmr_models(mismatch=False):
+    """Model lines of the typical corner, with the mismatch sections if asked."""
+    tail = "_mismatch" if mismatch else ""
+    return [spice.models("mos_tt" + tail, "res_typ" + tail).rstrip(),
+            ".lib cornerCAP.lib cap_typ" + tail]
+
+
+def gmr_netlist():
+    if not GMR_NETLIST.is_file():
+        pytest.fail("%s is missing: run make block first" % GMR_NETLIST)
+    return GMR_NETLIST.read_text()
+
+
+def gmr_run(deck, folder, views, vdd=1.2, temp=27, models=()):
+    """A gmr_amp deck (a bench's path or a text) run in folder beside the
+    benches' fragments, with views for the amplifier; every (name, value)
+    that it prints, in order."""
+    for fragment in GMR_BENCHES.glob("*.inc"):
+        shutil.copy(fragment, folder)
+    header = [".param vdd = %g" % vdd, ".temp %g" % temp] + list(models)
+    return spice.figures(spice.run(bench_deck(deck, header, views), str(folder)))
 
 
 @pytest.fixture

@@ -4,14 +4,12 @@
 
 import math
 import re
-import shutil
 
 import pytest
 
-from conftest import ROOT
+from conftest import GMR_BENCHES as BENCHES, ROOT, gmr_run
 from gmcells import spice
 
-BENCHES = ROOT / "blocks" / "gmr_amp" / "benches"
 IDEAL   = ROOT / "tests" / "cases" / "gmr_amp_ideal.sp"
 LEVELS  = [-0.1 + 0.01 * index for index in range(21)]
 
@@ -36,14 +34,10 @@ def loaded(text, ohms):
 
 
 def run_all(bench, folder, dut, temp=27, vdd=1.2):
-    """One bench with the given amplifier at one temperature and supply:
-    every value printed under each name, in order."""
-    for fragment in BENCHES.glob("*.inc"):
-        shutil.copy(fragment, folder)
-    title, _, body = (BENCHES / bench).read_text().partition("\n")
-    deck = "\n".join([title, ".param vdd = %g" % vdd, ".temp %g" % temp, dut, body])
+    """Every value that one bench prints under each name, in order, with the
+    given amplifier at one temperature and supply."""
     values = {}
-    for name, value in spice.figures(spice.run(deck, str(folder))):
+    for name, value in gmr_run(BENCHES / bench, folder, dut, vdd, temp):
         values.setdefault(name, []).append(value)
     return values
 

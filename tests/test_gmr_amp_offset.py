@@ -2,18 +2,14 @@
 # test_gmr_amp_offset.py : offset bench on the schematic against Pelgrom
 # =============================================================================
 
-import shutil
 import statistics
 from concurrent import futures
 
 import pytest
 
-from conftest import ROOT
-from gmcells import spice
+from conftest import GMR_BENCHES, gmr_models, gmr_netlist, gmr_run
 from gmcells.sizing import circuit, study
 
-BENCH   = ROOT / "blocks" / "gmr_amp" / "benches"
-NETLIST = ROOT / "build" / "gmr_amp" / "gmr_amp.spice"
 SEEDS   = range(101, 113)
 
 # pair coefficients of "gmr_amp: sizing study" section 5, mV um and % um
@@ -29,15 +25,9 @@ LEG_GM_ID = 10.0
 DROP = 4.0 * OVERDRIVE / 4
 
 
-def sample(seed, folder):
-    for fragment in BENCH.glob("*.inc"):
-        shutil.copy(fragment, folder)
-    title, _, body = (BENCH / "offset.sp").read_text().partition("\n")
-    header = [".param vdd = 1.2", ".temp 27", ".option seed=%d" % seed,
-              spice.models("mos_tt_mismatch", "res_typ_mismatch").rstrip(),
-              ".lib cornerCAP.lib cap_typ_mismatch"]
-    deck = "\n".join([title] + header + [NETLIST.read_text(), body])
-    return dict(spice.figures(spice.run(deck, str(folder))))["vos_mv"]
+def sample(seed, folder, netlist):
+    models = [".option seed=%d" % seed] + gmr_models(mismatch=True)
+    return dict(gmr_run(GMR_BENCHES / "offset.sp", folder, netlist, models=models))["vos_mv"]
 
 
 def pelgrom_sigma():
@@ -53,12 +43,11 @@ def test_pelgrom_sum_by_hand():
 
 
 def test_offset_sigma_against_the_pelgrom_sum(tmp_path):
-    if not NETLIST.is_file():
-        pytest.fail("%s is missing: run make block first" % NETLIST)
+    netlist = gmr_netlist()
     folders = [tmp_path / str(seed) for seed in SEEDS]
     for folder in folders:
         folder.mkdir()
     with futures.ThreadPoolExecutor(4) as pool:
-        offsets = list(pool.map(sample, SEEDS, folders))
+        offsets = list(pool.map(sample, SEEDS, folders, [netlist] * len(folders)))
     sigma = statistics.stdev(offsets)
     assert 0.5 < sigma / (1e3 * pelgrom_sigma()) < 2.0, (sigma, offsets)

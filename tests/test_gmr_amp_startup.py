@@ -6,26 +6,18 @@ import re
 
 import pytest
 
-from conftest import ROOT
-from gmcells import spice
+from conftest import GMR_BENCHES, gmr_models, gmr_netlist, gmr_run
 
-BENCH   = ROOT / "blocks" / "gmr_amp" / "benches" / "startup.sp"
-NETLIST = ROOT / "build" / "gmr_amp" / "gmr_amp.spice"
-HEADER  = [".param vdd = 1.2", ".temp 27", spice.models().rstrip(), ".lib cornerCAP.lib cap_typ"]
 FAILED  = 1e6       # ns, what the bench prints when the core has not started
 
 
 def run(netlist, folder):
-    title, _, body = BENCH.read_text().partition("\n")
-    deck = "\n".join([title] + HEADER + [netlist, body])
-    return dict(spice.figures(spice.run(deck, str(folder))))
+    return dict(gmr_run(GMR_BENCHES / "startup.sp", folder, netlist, models=gmr_models()))
 
 
 @pytest.fixture(scope="module")
 def netlist():
-    if not NETLIST.is_file():
-        pytest.fail("%s is missing: run make block first" % NETLIST)
-    return NETLIST.read_text()
+    return gmr_netlist()
 
 
 def test_core_starts_and_settles_at_the_running_point(netlist, tmp_path):

@@ -3,16 +3,12 @@
 # =============================================================================
 
 import math
-import shutil
 
 import pytest
 
-from conftest import ROOT
-from gmcells import spice
+from conftest import GMR_BENCHES, gmr_models, gmr_netlist, gmr_run
 from gmcells.sizing import circuit, corners
 
-BENCHES = ROOT / "blocks" / "gmr_amp" / "benches"
-NETLIST = ROOT / "build" / "gmr_amp" / "gmr_amp.spice"
 TEMPERATURES = (-20, 27, 100)
 CODE = circuit.NOMINAL_CODE
 VCM = 0.717
@@ -93,17 +89,9 @@ def predicted(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    if not NETLIST.is_file():
-        pytest.fail("%s is missing: run make block first" % NETLIST)
-    folder = tmp_path_factory.mktemp("schematic")
-    for fragment in BENCHES.glob("*.inc"):
-        shutil.copy(fragment, folder)
-    body = SCHEMATIC % " ".join("%g" % temp for temp in TEMPERATURES)
-    title, _, rest = body.partition("\n")
-    header = [".param vdd = 1.2", ".temp 27", spice.models().rstrip(),
-              ".lib cornerCAP.lib cap_typ"]
-    deck = "\n".join([title] + header + [NETLIST.read_text(), rest])
-    figures = dict(spice.figures(spice.run(deck, str(folder))))
+    deck = SCHEMATIC % " ".join("%g" % temp for temp in TEMPERATURES)
+    figures = dict(gmr_run(deck, tmp_path_factory.mktemp("schematic"), gmr_netlist(),
+                           models=gmr_models()))
     at = lambda name: {temp: figures["%s_%d" % (name, point)]
                        for point, temp in enumerate(TEMPERATURES)}
     rl = {temp: (1.2 - value) / at("ids")[temp] for temp, value in at("rl").items()}
@@ -133,15 +121,9 @@ def test_compensated_gain_tc_against_the_uncompensated_one(predicted, simulated)
 
 @pytest.fixture(scope="module")
 def single_edges(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("settling")
-    for fragment in BENCHES.glob("*.inc"):
-        shutil.copy(fragment, folder)
-    title, _, body = (BENCHES / "settling.sp").read_text().partition("\n")
-    header = [".param vdd = 1.2", ".temp 27", spice.models().rstrip(),
-              ".lib cornerCAP.lib cap_typ"]
-    deck = "\n".join([title] + header + [NETLIST.read_text(), body])
-    values = [value for name, value in spice.figures(spice.run(deck, str(folder)))
-              if name == "t_settle_ns"]
+    figures = gmr_run(GMR_BENCHES / "settling.sp", tmp_path_factory.mktemp("settling"),
+                      gmr_netlist(), models=gmr_models())
+    values = [value for name, value in figures if name == "t_settle_ns"]
     assert len(values) == 12
     return values[:2]
 

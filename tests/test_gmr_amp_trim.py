@@ -2,16 +2,9 @@
 # test_gmr_amp_trim.py : trim search against every code of the schematic
 # =============================================================================
 
-import shutil
-
 import pytest
 
-from conftest import ROOT
-from gmcells import spice
-
-BENCHES = ROOT / "blocks" / "gmr_amp" / "benches"
-NETLIST = ROOT / "build" / "gmr_amp" / "gmr_amp.spice"
-HEADER  = [".param vdd = 1.2", ".temp 27", spice.models().rstrip(), ".lib cornerCAP.lib cap_typ"]
+from conftest import GMR_BENCHES, gmr_models, gmr_netlist, gmr_run
 
 # every code in one ngspice run, so that the search's run and this one share
 # nothing but the schematic and the staircase
@@ -31,17 +24,11 @@ end
 
 
 def run(deck, folder):
-    for fragment in BENCHES.glob("*.inc"):
-        shutil.copy(fragment, folder)
-    title, _, body = deck.partition("\n")
-    text = "\n".join([title] + HEADER + [NETLIST.read_text(), body])
-    return dict(spice.figures(spice.run(text, str(folder))))
+    return dict(gmr_run(deck, folder, gmr_netlist(), models=gmr_models()))
 
 
 @pytest.fixture(scope="module")
 def gains(tmp_path_factory):
-    if not NETLIST.is_file():
-        pytest.fail("%s is missing: run make block first" % NETLIST)
     figures = run(STEPPED, tmp_path_factory.mktemp("stepped"))
     return [figures["gain_%d" % code] for code in range(16)]
 
@@ -51,7 +38,7 @@ def test_gain_rises_with_the_code(gains):
 
 
 def test_search_keeps_the_best_of_all_codes(gains, tmp_path):
-    figures = run((BENCHES / "trim.sp").read_text(), tmp_path)
+    figures = run(GMR_BENCHES / "trim.sp", tmp_path)
     best = min(range(16), key=lambda code: (abs(gains[code] - 4.0), code))
     assert figures["trim_code"] == best
     assert figures["gain_vv"] == pytest.approx(gains[best], rel=1e-4)
