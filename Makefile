@@ -17,7 +17,7 @@ MATCHED    := $(PAIRS) $(MIRRORS) $(RESISTORS) $(CAPACITORS)
 LIBRARY    := $(wildcard gmcells/*.py)
 SCHEMATIC  := blocks/gmr_amp/gmr_amp.sch
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-XSCHEM     := xschem -n -s -q -x --rcfile $(XSCHEMRC)
+XSCHEM     := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 # -----------------------------------------------------------------------------
 # Layouts and views
@@ -37,14 +37,11 @@ build/gds/%.gds: cells/%.py $(LIBRARY)
 
 # xschem keeps its undo buffer in memory, so that two netlists can be written
 # at once, and a netlist without the block's subcircuit is removed
-build/gmr_amp/gmr_amp.spice: $(SCHEMATIC)
-	mkdir -p $(HOME)/.xschem $(@D)
-	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
-	grep -q '^\.subckt gmr_amp ' $@ || { rm -f $@; exit 1; }
+build/gmr_amp/gmr_amp.cdl: LVS := ; set lvs_netlist 1
 
-build/gmr_amp/gmr_amp.cdl: $(SCHEMATIC)
+build/gmr_amp/gmr_amp.spice build/gmr_amp/gmr_amp.cdl: $(SCHEMATIC)
 	mkdir -p $(HOME)/.xschem $(@D)
-	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' -o $(@D) -N $(@F) $<
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1$(LVS)' -o $(@D) -N $(@F) $<
 	grep -q '^\.subckt gmr_amp ' $@ || { rm -f $@; exit 1; }
 
 print-cells:
