@@ -86,11 +86,11 @@ def gmr_netlist():
     return GMR_NETLIST.read_text()
 
 
-def gmr_run(deck, folder, views, vdd=1.2, temp=27, models=()):
+def gmr_run(deck, folder, views, vdd=1.2, temp=27, models=(), benches=GMR_BENCHES):
     """A gmr_amp deck (a bench's path or a text) run in folder beside the
-    benches' fragments, with views for the amplifier; every (name, value)
+    fragments of benches, with views for the amplifier; every (name, value)
     that it prints, in order."""
-    for fragment in GMR_BENCHES.glob("*.inc"):
+    for fragment in benches.glob("*.inc"):
         shutil.copy(fragment, folder)
     header = [".param vdd = %g" % vdd, ".temp %g" % temp] + list(models)
     return spice.figures(spice.run(bench_deck(deck, header, views), str(folder)))

@@ -4,6 +4,8 @@
 
 import math
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -33,18 +35,27 @@ def loaded(text, ohms):
     return text
 
 
-def run_all(bench, folder, dut, temp=27, vdd=1.2):
+def recovering(text, seconds):
+    """The amplifier with its gain rising through one pole of the given time
+    constant after each CLK edge, as an output recovering from turn-on."""
+    assert text.count("v(high) * v(diff)") == 2
+    text = text.replace("v(high) * v(diff)", "v(on) * v(diff)")
+    return text.replace(".ends", "rrecover high on 1k\ncrecover on VSS %g\n.ends" % (seconds / 1e3))
+
+
+def run_all(bench, folder, dut, temp=27, vdd=1.2, benches=BENCHES):
     """Every value that one bench prints under each name, in order, with the
     given amplifier at one temperature and supply."""
     values = {}
-    for name, value in gmr_run(BENCHES / bench, folder, dut, vdd, temp):
+    for name, value in gmr_run(benches / bench, folder, dut, vdd, temp, benches=benches):
         values.setdefault(name, []).append(value)
     return values
 
 
-def run(bench, folder, dut, temp=27, vdd=1.2):
+def run(bench, folder, dut, temp=27, vdd=1.2, benches=BENCHES):
     """The last value printed under each name."""
-    return {name: values[-1] for name, values in run_all(bench, folder, dut, temp, vdd).items()}
+    return {name: values[-1]
+            for name, values in run_all(bench, folder, dut, temp, vdd, benches).items()}
 
 
 def fit(gain, cubic):
@@ -142,6 +153,46 @@ def test_output_that_never_settles_takes_the_whole_phase(tmp_path):
     # 10 kohm gives 11 ns, longer than the 5 ns phases of the burst
     figures = run_all("settling.sp", tmp_path, loaded(ideal(gain0=3.6), 10000))
     assert figures["t_settle_ns"][2:] == [pytest.approx(4.99, abs=0.01)] * 10
+
+
+# -----------------------------------------------------------------------------
+# Staircase after the turn-on edge
+# -----------------------------------------------------------------------------
+
+EARLY    = ROOT / "tests" / "faults" / "early_staircase.patch"
+RECOVERY = 2e-9       # s, 11 ns to 0.4 %, slower than any single edge of the schematic
+
+
+def early_benches(folder):
+    """A copy of the benches with the planted early staircase."""
+    copy = folder / "early"
+    shutil.copytree(BENCHES, copy / "blocks" / "gmr_amp" / "benches")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(EARLY)], cwd=copy, check=True)
+    return copy / "blocks" / "gmr_amp" / "benches"
+
+
+def reads_the_line(figures):
+    """Whether the linearity bench read the straight line of gain 3.6 + 0.05
+    code: code 8 kept at 4 V/V, and no deviation past a tenth of the row."""
+    return (figures["trim_code"] == 8 and abs(figures["gain_vv"] - 4.0) < 1e-3
+            and figures["deviation_pct"] < 0.04)
+
+
+def test_staircase_reads_an_output_recovering_from_the_edge(tmp_path):
+    figures = run("linearity.sp", tmp_path, recovering(ideal(gain0=3.6), RECOVERY))
+    assert reads_the_line(figures), figures
+
+
+def test_early_staircase_misreads_an_output_recovering_from_the_edge(tmp_path):
+    figures = run("linearity.sp", tmp_path, recovering(ideal(gain0=3.6), RECOVERY),
+                  benches=early_benches(tmp_path))
+    assert not reads_the_line(figures), figures
+
+
+def test_early_staircase_reads_an_output_that_settles_at_once(tmp_path):
+    # the planted copy differs only in its timing
+    figures = run("linearity.sp", tmp_path, ideal(gain0=3.6), benches=early_benches(tmp_path))
+    assert reads_the_line(figures), figures
 
 
 # -----------------------------------------------------------------------------

@@ -36,11 +36,11 @@ foreach celsius %s
   option temp = $celsius
   save v(outp) @n.xdut.xmb.nsg13_lv_nmos[ids] @n.xdut.xmb.nsg13_lv_nmos[gm]
   save @n.xdut.xmfp.nsg13_lv_nmos[ids]
-  tran 50p 45n 0 100p
-  meas tran ids find @n.xdut.xmb.nsg13_lv_nmos[ids] at=24.95n
-  meas tran gm find @n.xdut.xmb.nsg13_lv_nmos[gm] at=24.95n
-  meas tran ib find @n.xdut.xmfp.nsg13_lv_nmos[ids] at=24.95n
-  meas tran out find v(outp) at=24.95n
+  tran 50p 62n 0 100p
+  meas tran ids find @n.xdut.xmb.nsg13_lv_nmos[ids] at=41.95n
+  meas tran gm find @n.xdut.xmb.nsg13_lv_nmos[gm] at=41.95n
+  meas tran ib find @n.xdut.xmfp.nsg13_lv_nmos[ids] at=41.95n
+  meas tran out find v(outp) at=41.95n
   echo "ids_$point = $&ids"
   echo "gm_$point = $&gm"
   echo "ib_$point = $&ib"

@@ -33,15 +33,16 @@ bclk CLK 0 v = v(VDD) * ({staircase} * v(long) + {clocked} * v(fast)
 + + {edged} * (v(single) + v(burst)))
 
 * differential input: a staircase from -100 to +100 mV in 10 mV levels of
-* 2 ns after 3 ns at the first level (mode 0), or +-100 mV changing in each
-* CLK-low phase, the first amplify phase at +100 mV (modes 1 and 2)
+* 2 ns, the first held until 21 ns after CLK rises (mode 0), or +-100 mV
+* changing in each CLK-low phase, the first amplify phase at +100 mV (modes 1
+* and 2)
 vstair stair 0 pwl(
-+ 0 -0.1 5n -0.1 5.01n -0.09 7n -0.09 7.01n -0.08 9n -0.08 9.01n -0.07 11n -0.07
-+ 11.01n -0.06 13n -0.06 13.01n -0.05 15n -0.05 15.01n -0.04 17n -0.04 17.01n -0.03
-+ 19n -0.03 19.01n -0.02 21n -0.02 21.01n -0.01 23n -0.01 23.01n 0 25n 0 25.01n 0.01
-+ 27n 0.01 27.01n 0.02 29n 0.02 29.01n 0.03 31n 0.03 31.01n 0.04 33n 0.04 33.01n 0.05
-+ 35n 0.05 35.01n 0.06 37n 0.06 37.01n 0.07 39n 0.07 39.01n 0.08 41n 0.08 41.01n 0.09
-+ 43n 0.09 43.01n 0.1 45n 0.1 )
++ 0 -0.1 22n -0.1 22.01n -0.09 24n -0.09 24.01n -0.08 26n -0.08 26.01n -0.07
++ 28n -0.07 28.01n -0.06 30n -0.06 30.01n -0.05 32n -0.05 32.01n -0.04 34n -0.04
++ 34.01n -0.03 36n -0.03 36.01n -0.02 38n -0.02 38.01n -0.01 40n -0.01 40.01n 0
++ 42n 0 42.01n 0.01 44n 0.01 44.01n 0.02 46n 0.02 46.01n 0.03 48n 0.03 48.01n 0.04
++ 50n 0.04 50.01n 0.05 52n 0.05 52.01n 0.06 54n 0.06 54.01n 0.07 56n 0.07
++ 56.01n 0.08 58n 0.08 58.01n 0.09 60n 0.09 60.01n 0.1 62n 0.1 )
 vtoggle toggle 0 pulse(0.1 -0.1 8.5n 20p 20p 9.98n 20n)
 vedges edges 0 pwl(0 0.1 100n 0.1 100.02n -0.1 157.5n -0.1 157.52n 0.1)
 valternate alternate 0 pulse(0 -0.2 167.5n 20p 20p 9.98n 20n)

@@ -19,7 +19,7 @@ save v(outp) v(outn) v(xdut.dn) v(xdut.dp) v(xdut.xp) v(xdut.xn) v(xdut.fp) v(xd
 + @n.xdut.xmlp0.nsg13_lv_pmos[vdss] @n.xdut.xmln0.nsg13_lv_pmos[vdss]
 + @n.xdut.xmcp.nsg13_lv_pmos[vdss] @n.xdut.xmcn.nsg13_lv_pmos[vdss]
 + @n.xdut.xma.nsg13_lv_nmos[ids] @n.xdut.xma.nsg13_lv_nmos[gm]
-tran 50p 45n 0 100p
+tran 50p 62n 0 100p
 let squarer = v(xdut.dn) - v(xdut.xn) - @n.xdut.xma.nsg13_lv_nmos[vdss]
 let squarer_low = v(xdut.dp) - v(xdut.xp) - @n.xdut.xmb.nsg13_lv_nmos[vdss]
 let shunt = v(xdut.xn) - @n.xdut.xmsn.nsg13_lv_nmos[vdss]
@@ -30,11 +30,11 @@ let source = v(vdd) - v(xdut.lsn) - abs(@n.xdut.xmln0.nsg13_lv_pmos[vdss])
 let cascode = v(xdut.lsn) - v(xdut.fn) - abs(@n.xdut.xmcn.nsg13_lv_pmos[vdss])
 let overdrive = 2 * @n.xdut.xma.nsg13_lv_nmos[ids] / @n.xdut.xma.nsg13_lv_nmos[gm]
 foreach name squarer squarer_low shunt shunt_low follower_rising follower_falling source cascode
-  meas tran margin find $name at=44.95n
+  meas tran margin find $name at=61.95n
   let millivolts = 1000 * margin
   echo "{$name}_mv = $&millivolts"
 end
-meas tran middle find overdrive at=24.95n
+meas tran middle find overdrive at=41.95n
 let millivolts = 1000 * middle
 echo "vov0_mv = $&millivolts"
 .endc
