@@ -111,12 +111,11 @@ device is an lv device with fingers of 5 um or less.
 ----------------------------
 
 Every figure below is from ``signoff run signoff/gmr_amp.toml`` at commit
-79cbb48, which holds each row on the schematic at the five corners and at
+e576087, which holds each row on the schematic at the five corners and at
 every temperature and supply of the row, and the offset row over 40 seeded
-mismatch samples at tt. The schematic is that of commit 2d665df, and the rows
-measured there gave the same figures. The trim search kept code 6 at tt, ff
-and ff_rwcs and code 7 at ss and ss_rbcs. Model tracking waits for the
-Verilog-A model.
+mismatch samples at tt. The schematic is that of commit 2d665df. The trim
+search kept code 6 at tt, ff and ff_rwcs and code 7 at ss and ss_rbcs. Model
+tracking waits for the Verilog-A model.
 
 .. list-table::
    :header-rows: 1
@@ -129,19 +128,19 @@ Verilog-A model.
      - State
    * - gain_after_trim
      - 3.8 to 4.2 V/V
-     - 3.960 V/V
-     - tt, 27 C, 1.2 V (greatest 4.011 at ss)
+     - 3.963 V/V
+     - tt, 27 C, 1.2 V (greatest 4.015 at ss)
      - met
    * - gain_drift
      - -4 to +4 %
-     - -11.61 %
-     - ff_rwcs, 100 C, 1.08 V (greatest +8.70 % at ff_rwcs, -20 C, 1.32 V)
+     - -11.43 %
+     - ff_rwcs, 100 C, 1.08 V (greatest +8.72 % at ff_rwcs, -20 C, 1.32 V)
      - missed at 24 of 75 points
    * - linearity
      - 0.4 %
-     - 1.742 %
-     - ff, 100 C, 1.08 V (least 0.139 % at ss_rbcs, -20 C, 1.32 V)
-     - missed at 19 of 30 points
+     - 0.833 %
+     - ff, 100 C, 1.08 V (least 0.024 % at ss, 27 C, 1.08 V)
+     - missed at 2 of 30 points
    * - supply_current
      - 600 uA
      - 745.9 uA
@@ -154,8 +153,8 @@ Verilog-A model.
      - missed at every point and edge
    * - offset
      - -10 to +10 mV
-     - -4.84 mV (mean - 3 sigma)
-     - tt, 27 C, 1.2 V, 40 samples (mean + 3 sigma +4.52 mV)
+     - -4.79 mV (mean - 3 sigma)
+     - tt, 27 C, 1.2 V, 40 samples (mean + 3 sigma +4.56 mV)
      - met
    * - startup
      - 1000 ns
@@ -164,7 +163,7 @@ Verilog-A model.
      - met at every point
    * - gain_drift_wide (stretch)
      - -3 to +3 %
-     - -15.14 %
+     - -14.85 %
      - ff_rwcs, 125 C, 1.08 V
      - missed at 59 of 105 points
 
@@ -184,14 +183,14 @@ tt and at ff_rwcs from the same run.
      - -3.7 %
      - +3.2 %
      - +2.4 %
-     - -3.3 %
-     - -7.5 %
+     - -3.2 %
+     - -7.3 %
    * - ff_rwcs
      - -4.2 %
      - +3.6 %
      - +4.8 %
-     - -7.0 %
-     - -11.6 %
+     - -6.8 %
+     - -11.4 %
 
 The drain switch's drop at +100 mV, printed by the linearity bench of the
 same run, is 33.5 mV at most (ss_rbcs, 100 C, 1.08 V) and 21.5 mV at ss,
@@ -221,8 +220,8 @@ follower loop must return X after the squarer takes up its current, and its
 recovery is read here as the slow part of the edge. That reading rests on
 the excursions, not on a run that separates the loop's pole.
 
-The offset over 40 samples has a mean of -0.16 mV and a sigma of 1.56 mV, so
-its 3-sigma band is -4.84 to +4.52 mV. The study's Pelgrom sum for the drawn
+The offset over 40 samples has a mean of -0.11 mV and a sigma of 1.56 mV, so
+its 3-sigma band is -4.79 to +4.56 mV. The study's Pelgrom sum for the drawn
 sizes is 1.94 mV (squarer pair 0.84, follower pair 1.68, legs 0.34 and loads
 0.31 mV), which ``tests/test_gmr_amp_offset.py`` holds within a factor of 2
 of the sigma of 12 seeded samples. The trim codes of the 40 samples are 5 to
@@ -242,7 +241,7 @@ while the operating point finds it running.
 ``tests/test_gmr_amp_study.py`` runs the study's circuit (``gmcells.sizing``)
 and the schematic at the drawn sizes, at tt, 1.2 V, code 8, at -20, 27 and
 100 C, and compares the gain at 27 C and the changes from -20 to 100 C given
-below. The figures are from that test at commit 79cbb48. gm is taken at the
+below. The figures are from that test at commit e576087. gm is taken at the
 27 C current by the square law.
 
 .. list-table::
@@ -254,24 +253,24 @@ below. The figures are from that test at commit 79cbb48. gm is taken at the
      - Agreement
    * - Gain at 27 C, code 8
      - 4.579 V/V
-     - 4.164 V/V
-     - 10.0 %, at the limit of 10 %
+     - 4.167 V/V
+     - 9.9 %, against the limit of 10 %
    * - gm at constant current
      - -25.9 %
      - -25.4 %
-     - 1.8 %
+     - 1.7 %
    * - RL
      - +1.31 %
      - +1.32 %
      - 0.5 %
    * - Bias current IB
      - +75.5 %
-     - +90.1 %
+     - +89.6 %
      - 16 %, missed
    * - Gain, trim held
      - -6.89 %
-     - -5.67 %
-     - 1.22 points against the 2.44 allowed (10 % of the uncompensated -24.4 %)
+     - -5.61 %
+     - 1.28 points against the 2.45 allowed (10 % of the uncompensated -24.5 %)
 
 The study's bias current rises less over temperature than the schematic's.
 Its legs have a cascode a unit and an ideal gate drive for the switches, and
@@ -287,7 +286,7 @@ the trim search, and the squarer's overdrive VOV0 = 2 ID / gm at 0 mV. The
 table gives the devices with the least margin. The follower source and its
 cascode are those of the falling side, whose shunt gate sits highest. Each
 row is one run of ``signoff sim signoff/gmr_amp.toml headroom --schematic``
-at commit d82a3b2, whose schematic is that of commit 2d665df, at the corner,
+at commit e576087, whose schematic is that of commit 2d665df, at the corner,
 temperature and supply named.
 
 .. list-table::
@@ -311,9 +310,9 @@ temperature and supply named.
      - 131 mV
      - 162 mV
      - -68 mV
-     - 28 mV
+     - 27 mV
      - 213 mV
-     - 137 mV
+     - 136 mV
    * - ss, -20 C, 1.08 V
      - 217 mV
      - 91 mV
@@ -322,35 +321,35 @@ temperature and supply named.
      - 103 mV
      - 139 mV
    * - ff, 100 C, 1.08 V
-     - -9 mV
+     - -8 mV
      - 74 mV
-     - -72 mV
+     - -73 mV
      - 49 mV
-     - -23 mV
+     - -22 mV
      - 262 mV
    * - ff_rwcs, 100 C, 1.08 V
-     - 1 mV
-     - 113 mV
-     - -113 mV
+     - 2 mV
+     - 114 mV
+     - -114 mV
      - 54 mV
-     - 51 mV
-     - 236 mV
+     - 53 mV
+     - 235 mV
    * - ss_rbcs, 100 C, 1.08 V
      - 76 mV
-     - 4 mV
+     - 5 mV
      - 118 mV
      - -4 mV
-     - -105 mV
+     - -104 mV
      - 264 mV
    * - ss_rbcs, 100 C, 1.32 V
-     - 268 mV
+     - 269 mV
      - -11 mV
-     - 142 mV
+     - 141 mV
      - 78 mV
-     - 33 mV
+     - 34 mV
      - 278 mV
 
-VOV0 is 137 mV at ff_rwcs, -20 C and 264 to 278 mV at ss_rbcs, 100 C, so the
+VOV0 is 136 mV at ff_rwcs, -20 C and 264 to 278 mV at ss_rbcs, 100 C, so the
 squarer-on condition of 0.20 V at the cold end (design review C4) fails, and
 raising it would double the overdrive at the hot end, where the squarer and
 the rising-side follower already have no room at 1.08 V.
@@ -361,17 +360,17 @@ the rising-side follower already have no room at 1.08 V.
 Drift. The supply term alone is -3.7 to -4.2 % at 1.08 V and +3.1 to +3.6 %
 at 1.32 V, which uses the whole budget at 27 C. The core's drain on RB and
 the PMOS mirror pass VDD into IB through their output resistance in spite of
-the self-cascodes (design review B5). The temperature term adds +2.4 to
-+4.8 % at -20 C and -2.9 to -7.0 % at 100 C at 1.2 V, the residue of the
+the self-cascodes (design review B5). The temperature term adds +1.9 to
++4.8 % at -20 C and -2.9 to -6.8 % at 100 C at 1.2 V, the residue of the
 open-loop cancellation of gm x RL (B1). At 100 C and 1.08 V the rising-side
 follower and the falling side's leg cascode leave saturation, and the gain
 falls further.
 
-Linearity. The worst points are the fast corners at 100 C and 1.08 V, where
-the rising-side follower is 72 to 113 mV out of saturation and the squarer
-has no margin, so the follower loop no longer holds X. At the cold end VOV0
-is below 0.20 V, and the weaker squarer device nearly turns off at full
-scale, which gives 0.39 to 0.51 % at ff_rwcs, -20 C.
+Linearity. The row is missed only at the fast corners at 100 C and 1.08 V
+(0.833 % at ff and 0.563 % at ff_rwcs), where the rising-side follower is 73
+to 114 mV out of saturation and the squarer has no margin, so the follower
+loop no longer holds X. VOV0 is below 0.20 V at the cold end, but the row is
+met there, with 0.04 to 0.12 % at ff_rwcs, -20 C.
 
 Supply current. The constant-gm bias raises the current at hot and low sheet
 resistance (design review R2), to 745.9 uA at ss_rbcs, 100 C, 1.32 V, with
@@ -385,28 +384,29 @@ legs have the least headroom (section 1.6).
 1.8 The next attempt
 --------------------
 
-Against its limit, linearity is the largest miss (4.4 times its limit), then
-settling (3.4 times), drift (2.9 times) and supply current (1.24 times).
-Offset and start-up are met. Linearity and drift come from the column from
-VDD to ground at 1.08 V and 100 C and from the open-loop bias, which a
-different bias of the squarer cannot remove (architecture plan, section 3.0),
-and settling from the follower loop that the squarer's turn-on disturbs. The
+Against its limit, settling is the largest miss (3.4 times its limit), then
+drift (2.9 times), linearity (2.1 times) and supply current (1.24 times).
+Offset and start-up are met. Settling comes from the follower loop that the
+squarer's turn-on disturbs, and drift and linearity from the column from VDD
+to ground at 1.08 V and 100 C and from the open-loop bias, which a different
+bias of the squarer cannot remove (architecture plan, section 3.0). The
 second attempt is therefore the complementary stage of section 3.9, as
 planned. It has no follower loop, its gain is locked by a replica loop, and
 in simulation with ideal loops it gave 0.135 % of linearity and 84 to 162 uA
-of core current. It must fix linearity first, and it must show its settling
-through the block's own phase generator early, because its 2.41 ns with ideal
-phases leaves the least margin of its rows (design review D3), together with
-its supply current with the VR driver counted (D5).
+of core current. Its settling of 2.41 ns with ideal phases leaves the least
+margin of its rows (design review D3), so it must show its settling through
+the block's own phase generator first, together with its supply current with
+the VR driver counted (D5).
 
 1.9 Bench times
 ---------------
 
 One run of each bench at tt, 27 C, 1.2 V on the schematic, timed with
 ``signoff sim signoff/gmr_amp.toml BENCH --schematic --corner tt --at temp=27
---at vdd=1.2``, took the times below, the first four at commit 2d665df and
-the last three at commit 79cbb48 with ``--samples 0``, so that the offset
-bench ran once. CI prints the same times in its log.
+--at vdd=1.2 --samples 0`` at commit e576087, one bench after another on an
+otherwise idle machine of 8 cores, took the times below. With
+``--samples 0`` the offset bench runs once. CI prints the same times in its
+log.
 
 .. list-table::
    :header-rows: 1
@@ -414,19 +414,20 @@ bench ran once. CI prints the same times in its log.
    * - Bench
      - Time
    * - trim
-     - 4.9 s
+     - 13.1 s
    * - drift
-     - 5.8 s
+     - 13.2 s
    * - linearity
-     - 7.6 s
+     - 15.5 s
    * - supply
-     - 11.4 s
+     - 18.4 s
    * - settling
-     - 14.0 s
+     - 19.4 s
    * - offset
-     - 7.3 s
+     - 14.0 s
    * - startup
-     - 2.5 s
+     - 6.0 s
 
-The whole ``signoff run signoff/gmr_amp.toml`` of 270 runs took 263 s on
-8 cores at commit 79cbb48.
+The whole ``signoff run signoff/gmr_amp.toml`` of 270 runs took 523 s on
+the same machine at commit e576087, and 491 s at commit 60fd41d, before the
+staircase's first level was lengthened.

@@ -61,7 +61,7 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
        ``doc/sizing.rst`` sections 1 and 2, and again at commit b853b4a). ``test_headroom_drop_against_square_law``
        compares the loaded side's drop with the square law at one point.
        On the schematic the headroom bench finds the rising-side follower
-       up to 113 mV out of saturation at 100 C and 1.08 V
+       up to 114 mV out of saturation at 100 C and 1.08 V
        (``doc/attempts.rst`` section 1.6).
    * - R4
      - Short-channel terms and the overdrive swing over temperature break the
@@ -73,8 +73,8 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
        the squarer together. Its best candidate drifts from -11.0 to +9.4 %
        and deviates 0.76 % from its best-fit line (``make sizing`` at
        commit 4780d0e, ``doc/sizing.rst`` sections 2 and 3). On the schematic of the first attempt the drift
-       is -11.61 to +8.70 % and the deviation 1.742 % at worst
-       (``signoff run signoff/gmr_amp.toml`` at commit 2d665df,
+       is -11.43 to +8.72 % and the deviation 0.833 % at worst
+       (``signoff run signoff/gmr_amp.toml`` at commit e576087,
        ``doc/attempts.rst`` section 1.3).
    * - R5
      - A CI script that looks only for a failing verdict passes when signoff
@@ -98,7 +98,7 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
        ``test_pelgrom_sum_against_hand_value`` hold the coefficients and the
        sum to hand values. On the schematic of the first attempt the offset
        bench gives a sigma of 1.56 mV over 40 samples, a 3-sigma band of
-       -4.84 to +4.52 mV, against a Pelgrom sum of 1.94 mV for the drawn
+       -4.79 to +4.56 mV, against a Pelgrom sum of 1.94 mV for the drawn
        sizes (``doc/attempts.rst`` section 1.4).
    * - R7
      - Stepping every trim code in every run does not fit the CI time.
@@ -106,8 +106,9 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
      - A four-step binary trim search, bounded transient steps, and every
        bench timed once.
      - The trim bench's search, and each bench timed once at tt in
-       ``.ci/run``. The whole run of the schematic rows, 170 runs, took
-       171 s on 8 cores (``doc/attempts.rst`` section 1.9). The search on
+       ``.ci/run``. The whole run of the schematic rows, 270 runs, took
+       523 s on 8 cores at commit e576087 (``doc/attempts.rst`` section
+       1.9). The search on
        the schematic keeps the same code as all 16 codes stepped in one
        run (``tests/test_gmr_amp_trim.py``).
    * - R8
@@ -183,7 +184,7 @@ yet, so no simulation was run for them. Each case is kept on
      - The study holds the follower's VDS - VDSsat on both sides at full
        scale as a condition. The rising side fails (-84 mV at ff_rwcs, 100 C,
        1.08 V, best candidate of ``make sizing`` at commit 4780d0e), and on
-       the schematic of the first attempt by 113 mV at the same point
+       the schematic of the first attempt by 114 mV at the same point
        (``doc/attempts.rst`` section 1.6). The study also tries an rppd level shift of
        4 or 8 units from MF's drain to MS's gate, fed by a copy of the core.
        It helps, but it takes headroom from the follower source. The item
@@ -312,9 +313,10 @@ named in ``doc/attempts.rst`` section 1.6.
        both ends.
      - ``doc/sizing.rst`` section 1 gives 156.7 mV at ff_rwcs, -20 C against
        347.6 mV at ss_rbcs, 100 C for its pick (``make sizing`` at commit
-       b853b4a). On the schematic VOV0 is 137 mV at ff_rwcs, -20 C, 1.08 V
+       b853b4a). On the schematic VOV0 is 136 mV at ff_rwcs, -20 C, 1.08 V
        and 264 mV at ss_rbcs, 100 C, 1.08 V (headroom runs), and the
-       linearity bench gives 0.39 to 0.51 % at ff_rwcs, -20 C.
+       linearity bench gives 0.04 to 0.12 % at ff_rwcs, -20 C
+       (``signoff run signoff/gmr_amp.toml`` at commit e576087).
    * - C5
      - The plan counted the sizing study as one of the three attempts.
      - medium

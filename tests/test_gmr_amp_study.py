@@ -99,7 +99,7 @@ def simulated(tmp_path_factory):
 
 
 # a listed miss: the study's bias current rises 75.5 % from -20 to 100 C and
-# the schematic's 90.1 %, 16 % apart (signoff/pending, release:study:sizing)
+# the schematic's 89.6 %, 16 % apart (signoff/pending, release:study:sizing)
 BIAS_MISS = pytest.mark.xfail(strict=True, reason="bias current TC of the study 16 % off")
 
 

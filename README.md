@@ -246,7 +246,7 @@ The first attempt of gmr_amp is the schematic `blocks/gmr_amp/gmr_amp.sch`, draw
 | CLK            | input     | amplify while high                    |
 | TRIM3 to TRIM0 | input     | trim code, TRIM3 the most significant |
 
-The benches in `blocks/gmr_amp/benches/` are plain ngspice decks that `signoff/gmr_amp.toml` runs at every corner and condition of the specification. Until the layout exists, signoff holds each row on the schematic. Each bench first searches the trim code at 27 C and 1.2 V (`search.inc`: four binary steps, then the kept code against its upper neighbour), and then returns to the run's temperature and supply. A gain is the slope of the best-fit line through a staircase of 21 input levels from -100 to +100 mV, each held 2 ns under one long CLK-high phase (`staircase.inc`), because the bootstrapped switches need a clock edge and a DC sweep cannot charge them.
+The benches in `blocks/gmr_amp/benches/` are plain ngspice decks that `signoff/gmr_amp.toml` runs at every corner and condition of the specification. Until the layout exists, signoff holds each row on the schematic. Each bench first searches the trim code at 27 C and 1.2 V (`search.inc`: four binary steps, then the kept code against its upper neighbour), and then returns to the run's temperature and supply. A gain is the slope of the best-fit line through a staircase of 21 input levels from -100 to +100 mV under one long CLK-high phase (`staircase.inc`), because the bootstrapped switches need a clock edge and a DC sweep cannot charge them. The first level is read 20.95 ns after CLK rises, once the output has settled from the turn-on edge, and each later level is held 2 ns and read 50 ps before its end.
 
 | Bench       | Prints                                                                 | Row              |
 |-------------|------------------------------------------------------------------------|------------------|
@@ -261,7 +261,7 @@ The benches in `blocks/gmr_amp/benches/` are plain ngspice decks that `signoff/g
 
 The headroom and start-up benches read devices by their schematic names, so they run only on the schematic; the headroom bench has no row and runs with `signoff sim signoff/gmr_amp.toml headroom --schematic`. The settling bench takes the settled value of each input from its single edge, 20 ns after CLK rises, and reports a whole CLK-high phase (4.99 ns) when the output never enters the 0.4 % band in it. The start-up bench prints a start-up time of 10^6 ns, past any limit, when the current that the ramp settles to differs from the running point's IB by more than 1 % or IB lies outside a factor of 2 of its design value.
 
-The tests run the row benches on a behavioural amplifier (`tests/cases/gmr_amp_ideal.sp`) against hand values, among them the settling of one time constant, compare the trim search on the schematic at tt with all 16 codes stepped in one run, hold the offset's sigma over 12 seeds to the study's Pelgrom sum within a factor of 2, fail the start-up bench on a copy of the netlist without its start-up device, and hold the sizing study's gain and temperature coefficients at tt to the schematic within 10 % (`tests/test_gmr_amp_study.py`).
+The tests run the row benches on a behavioural amplifier (`tests/cases/gmr_amp_ideal.sp`) against hand values, among them the settling of one time constant, require the linearity bench to read a straight line from an output that recovers from the CLK edge through a 2 ns pole, which a copy of the benches with the first level read 3.95 ns after the edge (`tests/faults/early_staircase.patch`) misreads, compare the trim search on the schematic at tt with all 16 codes stepped in one run, hold the offset's sigma over 12 seeds to the study's Pelgrom sum within a factor of 2, fail the start-up bench on a copy of the netlist without its start-up device, and hold the sizing study's gain and temperature coefficients at tt to the schematic within 10 % (`tests/test_gmr_amp_study.py`).
 
 ## 9. Repository layout
 
