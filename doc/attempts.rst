@@ -62,10 +62,11 @@ The schematic therefore keeps the self-cascoded core and the 4-unit shift of
 the study's third candidate before the gated conditions were added (L 1 um,
 core L 1 um, K 4, VOV0 0.2 V, MS/MA 1, self-cascode x8, shift 4 units, from
 ``make sizing`` at commit 4780d0e), whose calibration set VOV0 = 0.20 V at
-tt, 27 C. Its squarer, follower and shunt devices are 1.17 times wider, so
-that the trim lands near code 8 at tt, 27 C. It gives up the squarer-on
-condition (section 1.6) to keep headroom at the hot end. The study is held
-to this schematic in section 1.5 (architecture plan, section 5.1).
+tt, 27 C. Its squarer, follower and shunt devices are 1.17 times wider. The
+trim search keeps code 6 or 7 at every corner (section 1.3). The schematic
+gives up the squarer-on condition (section 1.6) to keep headroom at the hot
+end. The study is held to this schematic in section 1.5 (architecture plan,
+section 5.1).
 
 The sizes are listed below. Widths and lengths are in um, and every MOS
 device is an lv device with fingers of 5 um or less.
