@@ -108,9 +108,8 @@ that will cover it, and the item stays on ``signoff/pending`` until then.
      - The trim bench's search, and each bench timed once at tt in
        ``.ci/run``. The whole run of the schematic rows, 270 runs, took
        523 s on 8 cores at commit e576087 (``doc/attempts.rst`` section
-       1.9). The search on
-       the schematic keeps the same code as all 16 codes stepped in one
-       run (``tests/test_gmr_amp_trim.py``).
+       1.9). The search on the schematic keeps the same code as all 16
+       codes stepped in one run (``tests/test_gmr_amp_trim.py``).
    * - R8
      - Moving one finger of a packed row by a pitch shorts it to its
        neighbour, so the fault would be caught by LVS and not by the

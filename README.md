@@ -246,7 +246,7 @@ The first attempt of gmr_amp is the schematic `blocks/gmr_amp/gmr_amp.sch`, draw
 | CLK            | input     | amplify while high                    |
 | TRIM3 to TRIM0 | input     | trim code, TRIM3 the most significant |
 
-The benches in `blocks/gmr_amp/benches/` are plain ngspice decks that `signoff/gmr_amp.toml` runs at every corner and condition of the specification. Until the layout exists, signoff holds each row on the schematic. Each bench first searches the trim code at 27 C and 1.2 V (`search.inc`: four binary steps, then the kept code against its upper neighbour), and then returns to the run's temperature and supply. A gain is the slope of the best-fit line through a staircase of 21 input levels from -100 to +100 mV under one long CLK-high phase (`staircase.inc`), because the bootstrapped switches need a clock edge and a DC sweep cannot charge them. The first level is read 20.95 ns after CLK rises, once the output has settled from the turn-on edge, and each later level is held 2 ns and read 50 ps before its end.
+The benches in `blocks/gmr_amp/benches/` are plain ngspice decks that `signoff/gmr_amp.toml` runs at every corner and condition of the specification. Until the layout exists, signoff holds each row on the schematic. Each bench first searches the trim code at 27 C and 1.2 V (`search.inc`: four binary steps, then the kept code against its upper neighbour), and then returns to the run's temperature and supply. A gain is the slope of the best-fit line through a staircase of 21 input levels from -100 to +100 mV under one long CLK-high phase (`staircase.inc`), because the bootstrapped switches need a clock edge and a DC sweep cannot charge them. The first level is read 20.95 ns after CLK rises, past the 20 ns at which the settling bench takes an output as settled, and each later level is held 2 ns and read 50 ps before its end.
 
 | Bench       | Prints                                                                 | Row              |
 |-------------|------------------------------------------------------------------------|------------------|
